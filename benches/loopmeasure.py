@@ -1,0 +1,220 @@
+#!/usr/bin/env python3
+"""Figures of the loop benches, from the table that the deck writes with wrdata.
+
+Usage: loopmeasure.py regulation|load_step [--table FILE] [--windows 50]
+The table defaults to $SIGNOFF_DIR/wave.txt.
+"""
+
+import argparse
+import math
+import os
+import sys
+
+VOUT_BAND = 0.030
+SETTLE_SHARE = 0.01
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path):
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+    names = [name.lower() for name in lines[0].split()]
+    if not names or names[0] != "time":
+        raise MeasureError(f"{path}: the first column must be time, found {names[:1]}")
+    columns = {name: [] for name in names}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from error
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: a value is not finite")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    if len(columns["time"]) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    return columns
+
+
+def column(table, name):
+    try:
+        return table[name.lower()]
+    except KeyError as error:
+        raise MeasureError(f"the table has no column {name}") from error
+
+
+def rising_edges(time, signal, threshold):
+    """Times at which signal rises through threshold, interpolated."""
+    edges = []
+    for index in range(1, len(signal)):
+        before, after = signal[index - 1], signal[index]
+        if before < threshold <= after:
+            share = (threshold - before) / (after - before)
+            edges.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return edges
+
+
+def bracket(time, instant):
+    if instant < time[0] or instant > time[-1]:
+        raise MeasureError(f"{instant:.4g} s lies outside the run")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= instant:
+            low = middle
+        else:
+            high = middle
+    return low, high
+
+
+def value_at(time, signal, instant):
+    low, high = bracket(time, instant)
+    span = time[high] - time[low]
+    share = 0.0 if span == 0 else (instant - time[low]) / span
+    return signal[low] + share * (signal[high] - signal[low])
+
+
+def mean_between(time, signal, start, stop):
+    """Time average of a piecewise-linear signal over [start, stop]."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("averaging span lies outside the run")
+    total = 0.0
+    points = [(start, value_at(time, signal, start))]
+    points += [(t, v) for t, v in zip(time, signal) if start < t < stop]
+    points.append((stop, value_at(time, signal, stop)))
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        total += 0.5 * (v0 + v1) * (t1 - t0)
+    return total / (stop - start)
+
+
+def codes_from_bits(table, bits, high):
+    names = [f"v(code{bit})" for bit in range(bits)]
+    columns = [column(table, name) for name in names]
+    codes = []
+    for row in zip(*columns):
+        codes.append(sum(1 << bit for bit, value in enumerate(row) if value > high / 2))
+    return codes
+
+
+def windows_at_end(table, count):
+    """The last count clock windows, as (start, stop) pairs of rising edges."""
+    time = column(table, "time")
+    clock = column(table, "v(clk)")
+    high = max(clock)
+    if high <= 0:
+        raise MeasureError("the clock never rises")
+    edges = rising_edges(time, clock, high / 2)
+    if len(edges) < count + 1:
+        raise MeasureError(f"only {len(edges)} clock edges, {count + 1} needed")
+    edges = edges[-(count + 1):]
+    return list(zip(edges, edges[1:])), high
+
+
+def regulation(table, count):
+    time = column(table, "time")
+    vout = column(table, "v(vout)")
+    vref_values = column(table, "v(vref)")
+    windows, high = windows_at_end(table, count)
+    start, stop = windows[0][0], windows[-1][1]
+    vref = mean_between(time, vref_values, start, stop)
+
+    steady = [v for t, v in zip(time, vout) if start <= t <= stop]
+    error = max(abs(v - vref) for v in steady)
+    ripple = max(steady) - min(steady)
+
+    codes = codes_from_bits(table, 11, high)
+    # a code is a word, so it is read at the last row before mid-window
+    sampled = [codes[bracket(time, 0.5 * (a + b))[0]] for a, b in windows]
+    changes = sum(1 for a, b in zip(sampled, sampled[1:]) if a != b)
+
+    release = rising_edges(time, column(table, "v(rst_n)"), high / 2)
+    if not release:
+        raise MeasureError("reset is never released")
+    release = release[0]
+    last_outside = release
+    for t, v in zip(time, vout):
+        if t >= release and abs(v - vref) > VOUT_BAND:
+            last_outside = t
+    overshoot = max(0.0, max(v for t, v in zip(time, vout) if t >= release) - vref)
+
+    supply = mean_between(time, column(table, "i(vsupply)"), start, stop)
+    load = mean_between(time, column(table, "i(vsense)"), start, stop)
+
+    return {
+        "vout_error_mv": error * 1e3,
+        "ripple_mv": ripple * 1e3,
+        "code_changes": changes,
+        "startup_us": (last_outside - release) * 1e6,
+        "startup_overshoot_mv": overshoot * 1e3,
+        "iq_ua": (-supply - load) * 1e6,
+        "code_final": sampled[-1],
+    }
+
+
+def load_step(table, count):
+    time = column(table, "time")
+    vout = column(table, "v(vout)")
+    vref = mean_between(time, column(table, "v(vref)"), time[0], time[-1])
+    step = column(table, "i(vstep)")
+    rising = rising_edges(time, step, 0.5 * max(step))
+    if not rising or max(step) <= 0:
+        raise MeasureError("the load step never happens")
+    # the 50 % point of a 1 ns edge, back to its start
+    step_time = rising[0] - 0.5e-9
+    windows, _ = windows_at_end(table, count)
+    final_start = windows[0][0]
+    if final_start <= step_time:
+        raise MeasureError("the final windows start before the step")
+    final = mean_between(time, vout, final_start, time[-1])
+    after = [(t, v) for t, v in zip(time, vout) if t >= step_time]
+    droop = vref - min(v for _, v in after)
+    last_outside = step_time
+    for t, v in after:
+        if abs(v - final) > SETTLE_SHARE * final:
+            last_outside = t
+    return {
+        "droop_mv": droop * 1e3,
+        "settle_us": (last_outside - step_time) * 1e6,
+        "vout_final_v": final,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=["regulation", "load_step"])
+    parser.add_argument("--table")
+    parser.add_argument("--windows", type=int, default=50)
+    args = parser.parse_args(argv)
+    path = args.table
+    if path is None:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            print("loopmeasure: no --table and no SIGNOFF_DIR", file=sys.stderr)
+            return 2
+        path = os.path.join(folder, "wave.txt")
+    try:
+        table = read_table(path)
+        figures = regulation(table, args.windows) if args.bench == "regulation" \
+            else load_step(table, args.windows)
+    except MeasureError as error:
+        print(f"loopmeasure: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

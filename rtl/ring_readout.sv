@@ -1,0 +1,107 @@
+`timescale 1ns / 1ps
+
+module ring_readout (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic [4:0]  phase,
+  input  logic [3:0]  prescaler,
+  input  logic        parity,
+  output logic [10:0] count
+);
+
+  logic [3:0]  gray_a;
+  logic [3:0]  gray_b;
+  logic [17:0] sample_rise;
+  logic [17:0] sample_fall;
+  logic [4:0]  phase_sample;
+  logic [3:0]  prescaler_sample;
+  logic        parity_sample;
+  logic [3:0]  gray_a_sample;
+  logic [3:0]  gray_b_sample;
+  logic [3:0]  ring_state;
+  logic [2:0]  prescaler_state;
+  logic [3:0]  binary_a;
+  logic [3:0]  binary_b;
+  logic [3:0]  period;
+  logic [6:0]  wraps;
+  logic        leaving;
+  logic        started;
+  logic        correct;
+  logic        lagging;
+  logic        leading;
+
+  // period counters, half a prescaler period apart
+  period_counter u_count_a (.clock(~prescaler[3]), .rst_n, .gray(gray_a));
+  period_counter u_count_b (.clock(prescaler[3]),  .rst_n, .gray(gray_b));
+
+  // rising-edge sample, falling-edge copy
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) sample_rise <= '0;
+    else        sample_rise <= {gray_b, gray_a, parity, prescaler, phase};
+
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) sample_fall <= '0;
+    else        sample_fall <= sample_rise;
+
+  assign {gray_b_sample, gray_a_sample, parity_sample, prescaler_sample, phase_sample} = sample_fall;
+
+  // invalid codes go to the nearest state by hamming distance, the lowest on a tie
+  always_comb
+    case (phase_sample)
+      5'b00000, 5'b00010, 5'b00100, 5'b01000, 5'b01010: ring_state = 4'd0;
+      5'b00001, 5'b00101, 5'b01001, 5'b10001, 5'b10101: ring_state = 4'd1;
+      5'b00011, 5'b01011, 5'b10011:                     ring_state = 4'd2;
+      5'b00111, 5'b00110, 5'b10111:                     ring_state = 4'd3;
+      5'b01111, 5'b01101, 5'b01110:                     ring_state = 4'd4;
+      5'b11111, 5'b11011, 5'b11101:                     ring_state = 4'd5;
+      5'b11110, 5'b10110, 5'b11010:                     ring_state = 4'd6;
+      5'b11100, 5'b01100, 5'b10100:                     ring_state = 4'd7;
+      5'b11000, 5'b11001:                               ring_state = 4'd8;
+      default:                                          ring_state = 4'd9;
+    endcase
+
+  always_comb
+    case (prescaler_sample)
+      4'b0000, 4'b0010, 4'b0100: prescaler_state = 3'd0;
+      4'b0001, 4'b0101, 4'b1001: prescaler_state = 3'd1;
+      4'b0011, 4'b1011:          prescaler_state = 3'd2;
+      4'b0111, 4'b0110:          prescaler_state = 3'd3;
+      4'b1111, 4'b1101:          prescaler_state = 3'd4;
+      4'b1110, 4'b1010:          prescaler_state = 3'd5;
+      4'b1100:                   prescaler_state = 3'd6;
+      default:                   prescaler_state = 3'd7;
+    endcase
+
+  assign binary_a = {gray_a_sample[3], ^gray_a_sample[3:2], ^gray_a_sample[3:1], ^gray_a_sample[3:0]};
+  assign binary_b = {gray_b_sample[3], ^gray_b_sample[3:2], ^gray_b_sample[3:1], ^gray_b_sample[3:0]};
+
+  // read the counter that is not changing at this prescaler state
+  always_comb
+    case (prescaler_state)
+      3'd2, 3'd3, 3'd4, 3'd5: period = binary_a;
+      3'd6, 3'd7:             period = binary_b - 4'd1;
+      default:                period = binary_b;
+    endcase
+
+  // wrap race between the phases and the prescaler
+  //
+  // the reset parity of 0 matches prescaler state 0, so a correction is wrong only
+  // while the ring is still in states 0 to 2 of its first period. every sample can
+  // land at one prescaler phase when the ring runs at a multiple of 400 MHz, so the
+  // flag that allows corrections takes any sign of progress, not only a parity of 1.
+  assign leaving = parity_sample || prescaler_state != 3'd0 || ring_state >= 4'd3 ||
+                   gray_a_sample != 4'd0 || gray_b_sample != 4'd0;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)       started <= 1'b0;
+    else if (leaving) started <= 1'b1;
+
+  // the parity of johnson state p is the lowest bit of p
+  assign correct = started || leaving;
+  assign lagging = correct && ring_state <= 4'd2 && prescaler_state[0] == parity_sample;
+  assign leading = correct && ring_state >= 4'd7 && prescaler_state[0] != parity_sample;
+
+  assign wraps = {period, prescaler_state} + 7'(lagging) - 7'(leading);
+  assign count = 11'(wraps) * 11'd10 + 11'(ring_state);
+
+endmodule
