@@ -22,7 +22,7 @@ sizing:
 	$(PYTHON) sizing/loop_study.py --write
 
 plot: rtl
-	$(SIGNOFF) sim $(CONFIG) regulation --corner tt --at iload=0.5m --out build/sim/plot
+	$(SIGNOFF) sim $(CONFIG) regulation --corner tt --at iload=0.5m --samples 0 --out build/sim/plot
 	$(PYTHON) tools/plot_regulation.py build/sim/plot doc/regulation_tt.png
 
 clean:

@@ -3,7 +3,9 @@ load step from 0.5 to 1.3 mA with a 1 ns edge
 .include $ROOT/cells/ldo_core.spice
 
 * supply, reference, clock and reset
-vsupply vin_source 0 {vdd}
+* the supply ramps from 0 V, because the operating point of the free-running
+* rings at full supply does not converge at tt
+vsupply vin_source 0 pwl(0 0 20n {vdd})
 rsupply vin_source vin 0.5
 vvref vref_source 0 {vref}
 rvref vref_source vref 1k
@@ -22,7 +24,7 @@ rload vout 0 {vref/0.5m}
 vstep vout step 0
 istep step 0 pwl(0 0 2.495u 0 2.496u 0.8m)
 
-.save v(vout) v(vref) v(clk) i(vstep)
+.save v(vout) v(vref) v(clk) i(vstep) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10)
 .tran 100p 3.6u
 .options klu
 .control
@@ -32,6 +34,6 @@ run
 linearize
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt v(vout) v(vref) v(clk) i(vstep)
+wrdata wave.txt v(vout) v(vref) v(clk) i(vstep) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10)
 .endc
 .end

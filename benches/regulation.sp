@@ -3,7 +3,9 @@ regulation of the whole loop from reset at a resistive load
 .include $ROOT/cells/ldo_core.spice
 
 * supply, reference, clock and reset
-vsupply vin_source 0 {vdd}
+* the supply ramps from 0 V, because the operating point of the free-running
+* rings at full supply does not converge at tt
+vsupply vin_source 0 pwl(0 0 20n {vdd})
 rsupply vin_source vin 0.5
 vvref vref_source 0 {vref}
 rvref vref_source vref 1k

@@ -43,7 +43,7 @@ crp3 rp3 0 2f
 crpar rpar 0 2f
 
 .control
-save v(o4) v(r4) i(vsup) v(op0) v(rp0) v(op1) v(rp1) v(op2) v(rp2) v(op3) v(rp3) v(opar) v(rpar)
+save v(o4) v(r4) i(vsup) v(xdut.xo.p) v(xdut.xo.clka) v(op0) v(rp0) v(op1) v(rp1) v(op2) v(rp2) v(op3) v(rp3) v(opar) v(rpar)
 let vth = vhalf
 set vth_v = "$&vth"
 let prescaler_ok = 1
@@ -204,6 +204,17 @@ if steps gt 0.3 or abs(cycle - 8) gt 0.02
 end
 meas tran p0 when v(opar)=$vth_v rise=1 td=$&r0
 meas tran p1 when v(opar)=$vth_v rise=2 td=$&r0
+* parity setup margin at the top frequency, from the settled xor to the capture edge (clka falling)
+let x_p = -1
+let x_c = -2
+let td_p = r0 - period / 4
+meas tran x_p when v(xdut.xo.p)=$vth_v rise=1 td=$&td_p
+meas tran x_c when v(xdut.xo.clka)=$vth_v fall=1 td=$&x_p
+let parity_margin = (x_c - x_p) / period
+if x_p lt 0 or x_c lt x_p
+  let parity_margin = 0
+end
+set parity_margin_v = "$&parity_margin"
 let lag = (p0 - r0) / period
 let parity_cycle = (p1 - p0) / period
 if p0 lt 0 or p1 lt 0 or abs(parity_cycle - 2) gt 0.05 or lag lt 0.25 or lag gt 0.75
@@ -278,6 +289,7 @@ let f_slow_mhz = $f_slow_v / 1e6
 let iq_ring_ua = -($i_lo_v + $i_hi_v) / 2 * 1e6
 let prescaler_ok = $prescaler_v
 let parity_ok = $parity_v
+let parity_margin_periods = $parity_margin_v
 echo "count_mv = $&count_mv"
 echo "k_mhz_per_v = $&k_mhz_per_v"
 echo "f_ref_mhz = $&f_ref_mhz"
@@ -286,6 +298,7 @@ echo "f_slow_mhz = $&f_slow_mhz"
 echo "iq_ring_ua = $&iq_ring_ua"
 echo "prescaler_ok = $&prescaler_ok"
 echo "parity_ok = $&parity_ok"
+echo "parity_margin_periods = $&parity_margin_periods"
 .endc
 
 .end

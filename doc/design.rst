@@ -16,7 +16,7 @@ Each analog block is a subcircuit in its own file under ``cells/``. The logic is
      - Content
    * - ring_pair
      - ``cells/ring_pair.spice``
-     - two five-stage current-starved rings on vin, starved by vout and by vref, each with its V-to-I bias, phase taps, a self-correcting Johnson prescaler (divide by eight) and a parity flop
+     - two five-stage current-starved rings on vin, starved by vout and by vref, each with a feed-forward V-to-I bias, phase taps, a self-correcting Johnson prescaler (divide by eight) and a parity flop; both rings stop in state 0 while rst_n is low (``sizing/ring_pair.rst``)
    * - pass_driver
      - ``cells/pass_driver.spice``
      - one inverter on vin for each of the 37 gate lines
@@ -78,7 +78,7 @@ The two-window sum s[k] = d[k] + d[k-1] removes the quantization of a single rea
 
    step = -(T(d[k]) + KD x (d[k] - d[k-1])), capped at +-256 LSB,
 
-with T(d) = sign(d) for \|d\| <= 2 and 2 d beyond, and KD = 24. While \|s\| <= 6 the difference d[k] - d[k-1] is clipped to one count, because a quantization event alone can move it by up to four. The integrator saturates at 0 and 2047 and is reset to 0. The gains come from ``sizing/loop_study.py``, a discrete-time model of the loop at the four corners, both loads, start-up, the load step at five instants in the window and a slow load ramp. Its table is ``sizing/tables/loop_study.txt``.
+with T(d) = sign(d) for \|d\| <= 2 and 2 d beyond, and KD = 24. While \|s\| <= 6 the difference d[k] - d[k-1] is clipped to one count, because a quantization event alone can move it by up to four. The integrator saturates at 0 and 2047 and is reset to 0. From reset until d first reaches zero, T(d) is capped at 64 LSB. The out ring stalls below about 0.7 V, so without this soft start the code ramps far past its final value before the ring reports the rise, and Vout overshoots by about 300 mV at tt. The gains come from ``sizing/loop_study.py``, a discrete-time model of the loop at the four corners, both loads, start-up, the load step at five instants in the window and a slow load ramp. Its table is ``sizing/tables/loop_study.txt``.
 
 The integrator and the gate lines are registered together, so a phase change before clk edge k moves the gate lines at edge k+1. The first step after reset is taken at the fifth edge, once the difference history is valid.
 
@@ -90,4 +90,4 @@ The unit is one finger of pfet_01v8, 0.55 um wide and 5.15 um long. It carries 1
 Simulation settings
 -------------------
 
-The loop benches use KLU and set xtrtol to 7. XSPICE otherwise lowers trtol to 1, and the two together cut the run time of the loop by about 3.5 with the same trajectory to within the code's own step-to-step scatter. The reset of the benches falls at 1 ns and rises at 50 ns, because d_cosim starts Icarus with its inputs already set and a reset held low from time 0 is never seen.
+The loop benches use KLU and set xtrtol to 7. XSPICE otherwise lowers trtol to 1, and the two together cut the run time of the loop by about 3.5 with the same trajectory to within the code's own step-to-step scatter. The loop benches ramp vin from 0 V over 20 ns, because the operating point of the free-running rings at full supply does not converge at tt. The reset of the benches falls at 1 ns and rises at 50 ns, because d_cosim starts Icarus with its inputs already set and a reset held low from time 0 is never seen.

@@ -77,7 +77,7 @@ Cases of the second review
      - The Johnson prescalers have no reset, and half of the 16 power-up states cycle outside the valid sequence for ever.
      - blocks
      - ring_pair has an rst_n input that holds both prescalers at 0000, and the Johnson feedback is self-correcting.
-     - ``tests/cases/prescaler_invalid.sp``
+     - ``benches/prescaler_start.sp`` (rows prescaler_start_out and prescaler_start_ref)
    * - S2
      - The derivative term multiplies count quantization and kicks the code by 38 LSB at the edge of the hold zone.
      - erodes

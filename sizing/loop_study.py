@@ -31,10 +31,10 @@ class Corner:
 # unit currents from the full_code bench and count sizes from the ring_pair
 # bench, each at its corner
 CORNERS = {
-    "tt": Corner("tt", 1.8, 2.52, 0.45, 8.20, 380),
-    "ss_cold": Corner("ss_cold", 1.6, 1.28, 0.60, 11.56, 279),
-    "ss_hot": Corner("ss_hot", 1.6, 1.30, 0.50, 12.18, 311),
-    "ff_cold": Corner("ff_cold", 1.95, 4.00, 0.40, 5.96, 446),
+    "tt": Corner("tt", 1.8, 2.52, 0.45, 8.58, 334),
+    "ss_cold": Corner("ss_cold", 1.6, 1.28, 0.60, 10.20, 274),
+    "ss_hot": Corner("ss_hot", 1.6, 1.30, 0.50, 10.78, 313),
+    "ff_cold": Corner("ff_cold", 1.95, 4.00, 0.40, 7.32, 355),
 }
 
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""gm/ID and starved-ring tables for the ring_pair sizes, from plain ngspice on the kit."""
+"""gm/ID, starved-ring and crossing tables for the ring_pair sizes, from plain ngspice on the kit."""
 
 import argparse
 import os
@@ -113,15 +113,15 @@ def gm_id_table(corner, process, temp):
     (TABLES / f"gm_id_{corner}.csv").write_text("\n".join(out) + "\n")
 
 
-def ring_deck(process, temp):
-    cell = ROOT / "cells" / "ring_pair.spice"
+def ring_deck(process, temp, cell):
     lines = [f"starved ring at {process}", f".lib {LIBRARY} {process}", f".temp {temp}", f".include {cell}",
              "vsup vin 0 1.8",
-             # ideal bias currents stand in for the V-to-I branch here only, to tabulate the ring alone
-             "xpd bp bp vin vin sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+             # ideal bias currents stand in for the V-to-I branch here only, to tabulate the ring alone;
+             # the diodes copy the starvers, so the current column is the starver current
+             "xpd bp bp vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58",
              "ipb bp 0 dc 5u",
              "in vin bn dc 5u",
-             "xnd bn bn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58"]
+             "xnd bn bn 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.487 as=0.487 pd=3.94 ps=3.94"]
     for stage in range(1, 6):
         previous = 5 if stage == 1 else stage - 1
         lines.append(f"xs{stage} vin 0 bp bn n{previous} n{stage} ring_pair_stage")
@@ -135,8 +135,8 @@ def ring_deck(process, temp):
             lines.append(f"alter vsup dc={supply}")
             lines.append(f"alter ipb dc={current}u")
             lines.append(f"alter in dc={current}u")
-            # about 25 MHz per uA at the slowest corner, so eight periods fit
-            stop_ns = 10 + 8e3 / (25 * current)
+            # about 15 MHz per uA at the slowest corner and lowest current, so eight periods fit
+            stop_ns = 10 + 8e3 / (15 * current)
             lines.append(f"tran 5p {stop_ns:.0f}n 0 20p")
             lines.append(f"meas tran ta when v(n5)={supply / 2} rise=3")
             lines.append(f"meas tran tb when v(n5)={supply / 2} rise=8")
@@ -149,8 +149,8 @@ def ring_deck(process, temp):
     return "\n".join(lines) + "\n"
 
 
-def ring_table(corner, process, temp):
-    run_ngspice(ring_deck(process, temp), f"ring_{corner}")
+def ring_table(corner, process, temp, cell):
+    run_ngspice(ring_deck(process, temp, cell), f"ring_{corner}")
     rows = (WORK / "ring.txt").read_text().splitlines()
     out = [HEADER + f" at {corner} ({process}, {temp} C): five ring_pair_stage cells with taps, ideal bias current",
            "supply_v,current_ua,f_mhz,i_ring_ua"]
@@ -214,6 +214,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", action="append", choices=sorted(CORNERS), help="corner to tabulate (default: all)")
     parser.add_argument("--only", choices=["gm_id", "ring"], help="one kind of table")
+    parser.add_argument("--cell", type=Path, default=ROOT / "cells" / "ring_pair.spice",
+                        help="ring_pair netlist whose stage is tabulated (default: cells/ring_pair.spice)")
     parser.add_argument("--crossings", type=Path, metavar="RUN",
                         help="rerun the signoff-written ring_pair deck in RUN (cells.spice, run.sp) at the crossings")
     arguments = parser.parse_args()
@@ -227,7 +229,7 @@ def main():
         if arguments.only in (None, "gm_id"):
             gm_id_table(corner, process, temp)
         if arguments.only in (None, "ring"):
-            ring_table(corner, process, temp)
+            ring_table(corner, process, temp, arguments.cell.resolve())
         print(f"{corner}: tables written")
 
 
