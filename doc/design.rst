@@ -78,7 +78,7 @@ The two-window sum s[k] = d[k] + d[k-1] removes the quantization of a single rea
 
    step = -(T(d[k]) + KD x (d[k] - d[k-1])), capped at +-256 LSB,
 
-with T(d) = sign(d) for \|d\| <= 2 and 2 d beyond, and KD = 24. While \|s\| <= 6 the difference d[k] - d[k-1] is clipped to one count, because a quantization event alone can move it by up to four. The integrator saturates at 0 and 2047 and is reset to 0. From reset until d first reaches zero, T(d) is capped at 64 LSB. The out ring stalls below about 0.7 V, so without this soft start the code ramps far past its final value before the ring reports the rise, and Vout overshoots by about 300 mV at tt. The gains come from ``sizing/loop_study.py``, a discrete-time model of the loop at the four corners, both loads, start-up, the load step at five instants in the window and a slow load ramp. Its table is ``sizing/tables/loop_study.txt``.
+with T(d) = sign(d) for \|d\| <= 2 and 2 d beyond, and KD = 24. While \|s\| <= 6 the difference d[k] - d[k-1] is clipped to one count, because a quantization event alone can move it by up to four. The integrator saturates at 0 and 2047 and is reset to 0. From reset until d first reaches zero, T(d) is capped at 64 LSB. The out ring stalls below about 0.7 V, so without this soft start the code ramps far past its final value before the ring reports the rise, and Vout overshoots by about 300 mV at tt. The gains come from ``sizing/loop_study.py``, a discrete-time model of the loop at the four corners, both loads, start-up, the load step at thirteen instants from 0 to 19.9 ns after the clock edge and a slow load ramp. Its table is ``sizing/tables/loop_study.txt``.
 
 The integrator and the gate lines are registered together, so a phase change before clk edge k moves the gate lines at edge k+1. The first step after reset is taken at the fifth edge, once the difference history is valid.
 
