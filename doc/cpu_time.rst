@@ -31,4 +31,4 @@ The loop netlist holds about 390 transistors (280 in ring_pair, 74 in pass_drive
      - 
      - 20 min (135 CPU-minutes)
 
-On a machine with 2 cores the whole run would take a little over an hour. The CI time of a whole ``.ci/run`` is printed on its last line.
+A whole ``.ci/run`` in a fresh clone (tests, then the whole signoff run) took 1,176 s on 8 cores. On a machine with 2 cores the signoff run alone would take a little over an hour. The CI time is printed on the last line of ``.ci/run``.
