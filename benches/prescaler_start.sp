@@ -7,8 +7,11 @@ vref_src ref 0 {vref}
 vctl ctl_src 0 {vref}
 rctl ctl_src ctl 5
 rrst vin rst_n 1k
+rswap swap 0 1k
 
-xdut vin 0 ctl ref rst_n o0 o1 o2 o3 o4 op0 op1 op2 op3 opar r0 r1 r2 r3 r4 rp0 rp1 rp2 rp3 rpar ring_pair
+xdut vin 0 ctl ref rst_n swap ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 ring_pair
+xda vin 0 rst_n ta0 ta1 ta2 ta3 ta4 o0 o1 o2 o3 o4 op0 op1 op2 op3 opar ring_divider
+xdb vin 0 rst_n tb0 tb1 tb2 tb3 tb4 r0 r1 r2 r3 r4 rp0 rp1 rp2 rp3 rpar ring_divider
 
 c_o4 o4 0 2f
 c_op0 op0 0 2f
@@ -21,9 +24,13 @@ c_rp1 rp1 0 2f
 c_rp2 rp2 0 2f
 c_rp3 rp3 0 2f
 
-* out prescaler at 0100 and ref prescaler at 1010, both outside the johnson cycle
-.ic v(xdut.xo.xf0.xs.s)=0 v(xdut.xo.xf1.xs.s)=0 v(xdut.xo.xf2.xs.s)={vdd} v(xdut.xo.xf3.xs.s)=0
-.ic v(xdut.xr.xf0.xs.s)=0 v(xdut.xr.xf1.xs.s)={vdd} v(xdut.xr.xf2.xs.s)=0 v(xdut.xr.xf3.xs.s)={vdd}
+* ring a's prescaler at 0100 and ring b's at 1010, both outside the johnson cycle
+.ic v(xda.xf0.xs.s)=0 v(xda.xf1.xs.s)=0 v(xda.xf2.xs.s)={vdd} v(xda.xf3.xs.s)=0
+.ic v(xdb.xf0.xs.s)=0 v(xdb.xf1.xs.s)={vdd} v(xdb.xf2.xs.s)=0 v(xdb.xf3.xs.s)={vdd}
+
+* rings start from a full-swing pattern, so that no runt clock moves the prescalers before the first read
+.ic v(xdut.na1)={vdd} v(xdut.na2)=0 v(xdut.na3)={vdd} v(xdut.na4)=0 v(xdut.na5)=0
+.ic v(xdut.nb1)={vdd} v(xdut.nb2)=0 v(xdut.nb3)={vdd} v(xdut.nb4)=0 v(xdut.nb5)=0
 
 .control
 save v(o4) v(r4) v(op0) v(op1) v(op2) v(op3) v(rp0) v(rp1) v(rp2) v(rp3)
@@ -32,7 +39,7 @@ let vth = vhalf
 set vth_v = "$&vth"
 
 * state read at every ph4 rise, half a period away from the prescaler clock
-* out ring
+* ring a
 set states = ""
 set first_valid = -1
 set recovered = 1
@@ -69,11 +76,11 @@ end
 if $first_valid lt 0
   set recovered = 0
 end
-echo "prescaler o states at ph4 rises:$states"
+echo "prescaler a states at ph4 rises:$states"
 echo "recovered_o = $recovered"
 echo "first_valid_clock_o = $first_valid"
 
-* ref ring
+* ring b
 set states = ""
 set first_valid = -1
 set recovered = 1
@@ -110,7 +117,7 @@ end
 if $first_valid lt 0
   set recovered = 0
 end
-echo "prescaler r states at ph4 rises:$states"
+echo "prescaler b states at ph4 rises:$states"
 echo "recovered_r = $recovered"
 echo "first_valid_clock_r = $first_valid"
 .endc

@@ -1,38 +1,45 @@
 .subckt ldo_core vin vss vref vout clk rst_n code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10
 
 * quantizer
-xring vin vss vout vref rst_n ph_o0 ph_o1 ph_o2 ph_o3 ph_o4 pre_o0 pre_o1 pre_o2 pre_o3 par_o ph_r0 ph_r1 ph_r2 ph_r3 ph_r4 pre_r0 pre_r1 pre_r2 pre_r3 par_r ring_pair
+xring vin vss vout vref ring_rst_n swap tap_a0 tap_a1 tap_a2 tap_a3 tap_a4 tap_b0 tap_b1 tap_b2 tap_b3 tap_b4 ring_pair
+xdivider_a vin vss ring_rst_n tap_a0 tap_a1 tap_a2 tap_a3 tap_a4 ph_a0 ph_a1 ph_a2 ph_a3 ph_a4 pre_a0 pre_a1 pre_a2 pre_a3 par_a ring_divider
+xdivider_b vin vss ring_rst_n tap_b0 tap_b1 tap_b2 tap_b3 tap_b4 ph_b0 ph_b1 ph_b2 ph_b3 ph_b4 pre_b0 pre_b1 pre_b2 pre_b3 par_b ring_divider
 
 * logic input pins
-cpin_ph_o4 ph_o4 vss 2f
-cpin_ph_o3 ph_o3 vss 2f
-cpin_ph_o2 ph_o2 vss 2f
-cpin_ph_o1 ph_o1 vss 2f
-cpin_ph_o0 ph_o0 vss 2f
-cpin_pre_o3 pre_o3 vss 2f
-cpin_pre_o2 pre_o2 vss 2f
-cpin_pre_o1 pre_o1 vss 2f
-cpin_pre_o0 pre_o0 vss 2f
-cpin_par_o par_o vss 2f
-cpin_ph_r4 ph_r4 vss 2f
-cpin_ph_r3 ph_r3 vss 2f
-cpin_ph_r2 ph_r2 vss 2f
-cpin_ph_r1 ph_r1 vss 2f
-cpin_ph_r0 ph_r0 vss 2f
-cpin_pre_r3 pre_r3 vss 2f
-cpin_pre_r2 pre_r2 vss 2f
-cpin_pre_r1 pre_r1 vss 2f
-cpin_pre_r0 pre_r0 vss 2f
-cpin_par_r par_r vss 2f
+cpin_ph_a4 ph_a4 vss 2f
+cpin_ph_a3 ph_a3 vss 2f
+cpin_ph_a2 ph_a2 vss 2f
+cpin_ph_a1 ph_a1 vss 2f
+cpin_ph_a0 ph_a0 vss 2f
+cpin_pre_a3 pre_a3 vss 2f
+cpin_pre_a2 pre_a2 vss 2f
+cpin_pre_a1 pre_a1 vss 2f
+cpin_pre_a0 pre_a0 vss 2f
+cpin_par_a par_a vss 2f
+cpin_ph_b4 ph_b4 vss 2f
+cpin_ph_b3 ph_b3 vss 2f
+cpin_ph_b2 ph_b2 vss 2f
+cpin_ph_b1 ph_b1 vss 2f
+cpin_ph_b0 ph_b0 vss 2f
+cpin_pre_b3 pre_b3 vss 2f
+cpin_pre_b2 pre_b2 vss 2f
+cpin_pre_b1 pre_b1 vss 2f
+cpin_pre_b0 pre_b0 vss 2f
+cpin_par_b par_b vss 2f
 
 * controller
-abridge_in [clk rst_n ph_o4 ph_o3 ph_o2 ph_o1 ph_o0 pre_o3 pre_o2 pre_o1 pre_o0 par_o ph_r4 ph_r3 ph_r2 ph_r1 ph_r0 pre_r3 pre_r2 pre_r1 pre_r0 par_r] [d_clk d_rst_n d_ph_o4 d_ph_o3 d_ph_o2 d_ph_o1 d_ph_o0 d_pre_o3 d_pre_o2 d_pre_o1 d_pre_o0 d_par_o d_ph_r4 d_ph_r3 d_ph_r2 d_ph_r1 d_ph_r0 d_pre_r3 d_pre_r2 d_pre_r1 d_pre_r0 d_par_r] logic_in
-actl [d_clk d_rst_n d_ph_o4 d_ph_o3 d_ph_o2 d_ph_o1 d_ph_o0 d_pre_o3 d_pre_o2 d_pre_o1 d_pre_o0 d_par_o d_ph_r4 d_ph_r3 d_ph_r2 d_ph_r1 d_ph_r0 d_pre_r3 d_pre_r2 d_pre_r1 d_pre_r0 d_par_r] [d_gn36 d_gn35 d_gn34 d_gn33 d_gn32 d_gn31 d_gn30 d_gn29 d_gn28 d_gn27 d_gn26 d_gn25 d_gn24 d_gn23 d_gn22 d_gn21 d_gn20 d_gn19 d_gn18 d_gn17 d_gn16 d_gn15 d_gn14 d_gn13 d_gn12 d_gn11 d_gn10 d_gn9 d_gn8 d_gn7 d_gn6 d_gn5 d_gn4 d_gn3 d_gn2 d_gn1 d_gn0 d_code10 d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] ldo_ctrl
+abridge_in [clk rst_n ph_a4 ph_a3 ph_a2 ph_a1 ph_a0 pre_a3 pre_a2 pre_a1 pre_a0 par_a ph_b4 ph_b3 ph_b2 ph_b1 ph_b0 pre_b3 pre_b2 pre_b1 pre_b0 par_b] [d_clk d_rst_n d_ph_a4 d_ph_a3 d_ph_a2 d_ph_a1 d_ph_a0 d_pre_a3 d_pre_a2 d_pre_a1 d_pre_a0 d_par_a d_ph_b4 d_ph_b3 d_ph_b2 d_ph_b1 d_ph_b0 d_pre_b3 d_pre_b2 d_pre_b1 d_pre_b0 d_par_b] logic_in
+actl [d_clk d_rst_n d_ph_a4 d_ph_a3 d_ph_a2 d_ph_a1 d_ph_a0 d_pre_a3 d_pre_a2 d_pre_a1 d_pre_a0 d_par_a d_ph_b4 d_ph_b3 d_ph_b2 d_ph_b1 d_ph_b0 d_pre_b3 d_pre_b2 d_pre_b1 d_pre_b0 d_par_b] [d_swap d_ring_rst_n d_gn36 d_gn35 d_gn34 d_gn33 d_gn32 d_gn31 d_gn30 d_gn29 d_gn28 d_gn27 d_gn26 d_gn25 d_gn24 d_gn23 d_gn22 d_gn21 d_gn20 d_gn19 d_gn18 d_gn17 d_gn16 d_gn15 d_gn14 d_gn13 d_gn12 d_gn11 d_gn10 d_gn9 d_gn8 d_gn7 d_gn6 d_gn5 d_gn4 d_gn3 d_gn2 d_gn1 d_gn0 d_code10 d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] ldo_ctrl
+abridge_ring [d_swap d_ring_rst_n] [swap ring_rst_n] logic_out
 abridge_gate [d_gn36 d_gn35 d_gn34 d_gn33 d_gn32 d_gn31 d_gn30 d_gn29 d_gn28 d_gn27 d_gn26 d_gn25 d_gn24 d_gn23 d_gn22 d_gn21 d_gn20 d_gn19 d_gn18 d_gn17 d_gn16 d_gn15 d_gn14 d_gn13 d_gn12 d_gn11 d_gn10 d_gn9 d_gn8 d_gn7 d_gn6 d_gn5 d_gn4 d_gn3 d_gn2 d_gn1 d_gn0] [gn36 gn35 gn34 gn33 gn32 gn31 gn30 gn29 gn28 gn27 gn26 gn25 gn24 gn23 gn22 gn21 gn20 gn19 gn18 gn17 gn16 gn15 gn14 gn13 gn12 gn11 gn10 gn9 gn8 gn7 gn6 gn5 gn4 gn3 gn2 gn1 gn0] logic_out
 abridge_code [d_code10 d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] [code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0] logic_out
 .model logic_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=100p fall_delay=100p)
 .model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p)
 .model ldo_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ldo_ctrl.vvp"] delay=100p
+
+* estimated wire load of the swap and ring reset lines
+cwire_swap swap vss 10f
+cwire_ring_rst_n ring_rst_n vss 10f
 
 * estimated wire load of the gate lines
 cwire_g0 g0 vss 30f

@@ -1,11 +1,13 @@
 * starved inverter stage
 .subckt ring_pair_stage vin vss bp bn a y
-* starvers are four times xpd and twice xnd, so the bias branches carry three quarters of the ring current
-xps sp bp vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* strong switches keep the edge set by the starvers at ss and 1.6 V, which flattens the gain over corners
-xpc y a sp vin sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xnc y a sn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xns sn bn vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
+* starvers share the model bin of w 1 to 3 um with their diodes, so the mirror ratios hold over the corners
+* 1.66 times xpd
+xps sp bp vin vin sky130_fd_pr__pfet_01v8_lvt w=2.07 l=0.35 nf=1 ad=0.6 as=0.6 pd=4.72 ps=4.72
+* switches about twice as strong as the starved current at ss, 1.6 V, 100 C; smaller ones save node charge but spread the gain over the corners
+xpc y a sp vin sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xnc y a sn vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 nf=1 ad=0.218 as=0.218 pd=2.08 ps=2.08
+* short nfet starvers keep the bn node fast; 2.8 times xnd evens rising and falling states
+xns sn bn vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.18 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
 .ends ring_pair_stage
 
 * minimum inverter
@@ -14,89 +16,33 @@ xp y a vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends ring_pair_inv
 
-* light inverter for nets that toggle at the ring rate
-.subckt ring_pair_buf vin vss a y
-xp y a vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-.ends ring_pair_buf
-
-* phase tap
+* phase tap, the only load on a ring node besides the next stage
 .subckt ring_pair_tap vin vss a y
 xp y a vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends ring_pair_tap
 
-* clocked slave with reset, shared by every flop
-.subckt ring_pair_slave vin vss clk clkb rst m q qb
-xp1 u1 m vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xp2 s clkb u1 vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xn1 s clk d1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xn2 d1 m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnr s rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xqb vin vss s qb ring_pair_inv
-xq vin vss qb q ring_pair_inv
-.ends ring_pair_slave
+* transmission gate, on while on is high
+.subckt ring_pair_gate vin vss a y on off
+* minimum devices inject the least charge; the gate of xvi draws no current, so only its few fF need charging
+xn a on y vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp a off y vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends ring_pair_gate
 
-* master-slave flop, master transparent while clk is low
-.subckt ring_pair_flop vin vss clk clkb rst rst_n d q qb
-* reset lifts the master so that the slave pull-up is off while its output is held low
-xpr m rst_n vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xp1 u1 d vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xp2 m clk u1 vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xn1 m clkb d1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xn2 d1 d d2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnr d2 rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xs vin vss clk clkb rst m q qb ring_pair_slave
-.ends ring_pair_flop
-
-* flop with d = a & (b | c) folded into the master
-.subckt ring_pair_flop_aoi vin vss clk clkb rst rst_n a b c q qb
-xpr m rst_n vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpa u1 a vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpb u2 b vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpc u1 c u2 vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpk m clk u1 vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnk m clkb d1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xna d1 a d2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnb d2 b d3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnc d2 c d3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnr d3 rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xs vin vss clk clkb rst m q qb ring_pair_slave
-.ends ring_pair_flop_aoi
-
-* parity of a johnson state, y = (a ^ b) | (c ^ d), one gate deep
-.subckt ring_pair_parity vin vss a ab b bb c cb d db y
-xn1 y a u1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xn2 u1 b u2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xn3 y ab u3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xn4 u3 bb u2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xn5 u2 c u4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xn6 u4 d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xn7 u2 cb u5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xn8 u5 db vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xp1 v1 a vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xp2 v1 b vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xp3 y ab v1 vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xp4 y bb v1 vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xp5 v2 c vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xp6 v2 d vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xp7 y cb v2 vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xp8 y db v2 vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-.ends ring_pair_parity
-
-* one ring with its bias, phase taps, prescaler and parity flop
-.subckt ring_pair_ring vin vss vctl rst rstb ph0 ph1 ph2 ph3 ph4 pre0 pre1 pre2 pre3 par
+* one ring with its bias and phase taps
+.subckt ring_pair_ring vin vss vctl rstb vs bp bn n1 n2 n3 n4 n5 tap0 tap1 tap2 tap3 tap4
 
 * bias
-* narrow xvi in strong inversion lets a fast corner raise the ring current, where the gain per ampere is lower, against the low resistor corner
-xvi bp vctl vs vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* 199 squares (65 kohm) set the gain near 580 MHz/V at tt
-xr vs vss vss sky130_fd_pr__res_high_po w=0.69 l=137
-* lvt pfets leave xvi about 0.5 V of drain headroom at ss, 1.6 V, -20 C
-xpd bp bp vin vin sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* the nfet side runs at twice the current of xpd to speed up bn
+* a wide lvt V-to-I device leaves most of vctl across xr, so its own 1/gm adds little temperature drift to the gain
+xvi bp vctl vs vss sky130_fd_pr__nfet_01v8_lvt w=2.2 l=0.34 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+* 128 squares set the common current, and with it a ring frequency of at least 200 MHz at ss_cold
+xr vs vss vss sky130_fd_pr__res_high_po w=0.35 l=44.8
+* lvt diodes leave xvi its drain headroom at ss, 1.6 V, -20 C
+xpd bp bp vin vin sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.35 nf=1 ad=0.363 as=0.363 pd=3.08 ps=3.08
+* bn branch at 0.8 times the xpd current
 xpm bn bp vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnd bn bn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* nfet diode at the length of its starvers
+xnd bn bn vss vss sky130_fd_pr__nfet_01v8 w=0.78 l=0.18 nf=1 ad=0.226 as=0.226 pd=2.14 ps=2.14
 
 * ring
 xs1 vin vss bp bn n5 n1 ring_pair_stage
@@ -108,38 +54,37 @@ xs5 vin vss bp bn n4 n5 ring_pair_stage
 xhold n1 rstb vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * phase taps
-* every phase is read inverted, so ph0, ph2 and ph4 need one inverter and ph1, ph3 two
-xt1 vin vss n1 ph0 ring_pair_tap
-xt2 vin vss n2 t2 ring_pair_tap
-xt3 vin vss n3 ph2 ring_pair_tap
-xt4 vin vss n4 t4 ring_pair_tap
-xt5 vin vss n5 ph4 ring_pair_tap
-xb1 vin vss t2 ph1 ring_pair_buf
-xb3 vin vss t4 ph3 ring_pair_buf
-
-* prescaler clock
-xc1 vin vss ph4 clka ring_pair_buf
-xc2 vin vss clka clkb ring_pair_buf
-
-* johnson prescaler
-xf0 vin vss clka clkb rst rstb q3b pre0 q0b ring_pair_flop
-xf1 vin vss clka clkb rst rstb pre0 pre1 q3b pre1 q1b ring_pair_flop_aoi
-xf2 vin vss clka clkb rst rstb pre1 pre2 q2b ring_pair_flop
-xf3 vin vss clka clkb rst rstb pre2 pre3 q3b ring_pair_flop
-
-* parity
-xx vin vss pre0 q0b pre1 q1b pre2 q2b pre3 q3b p ring_pair_parity
-xfp vin vss clkb clka rst rstb p par parb ring_pair_flop
+xt0 vin vss n1 tap0 ring_pair_tap
+xt1 vin vss n2 tap1 ring_pair_tap
+xt2 vin vss n3 tap2 ring_pair_tap
+xt3 vin vss n4 tap3 ring_pair_tap
+xt4 vin vss n5 tap4 ring_pair_tap
 
 .ends ring_pair_ring
 
-.subckt ring_pair vin vss vout vref rst_n ph_o0 ph_o1 ph_o2 ph_o3 ph_o4 pre_o0 pre_o1 pre_o2 pre_o3 par_o ph_r0 ph_r1 ph_r2 ph_r3 ph_r4 pre_r0 pre_r1 pre_r2 pre_r3 par_r
+.subckt ring_pair vin vss vout vref rst_n swap tap_a0 tap_a1 tap_a2 tap_a3 tap_a4 tap_b0 tap_b1 tap_b2 tap_b3 tap_b4
 
-* shared reset
+* reset
 xrst vin vss rst_n rst ring_pair_inv
 xrstb vin vss rst rstb ring_pair_inv
 
-xo vin vss vout rst rstb ph_o0 ph_o1 ph_o2 ph_o3 ph_o4 pre_o0 pre_o1 pre_o2 pre_o3 par_o ring_pair_ring
-xr vin vss vref rst rstb ph_r0 ph_r1 ph_r2 ph_r3 ph_r4 pre_r0 pre_r1 pre_r2 pre_r3 par_r ring_pair_ring
+* swap drive
+* swap sees one gate, and both polarities at the gates come from the cell's own inverters
+xswb vin vss swap swapb ring_pair_inv
+xswd vin vss swapb swapd ring_pair_inv
+
+* swap gates, ring a on vout and ring b on vref while swap is low
+xga_out vin vss vout ctl_a swapb swapd ring_pair_gate
+xga_ref vin vss vref ctl_a swapd swapb ring_pair_gate
+xgb_ref vin vss vref ctl_b swapb swapd ring_pair_gate
+xgb_out vin vss vout ctl_b swapd swapb ring_pair_gate
+
+* rings
+xa vin vss ctl_a rstb vs_a bp_a bn_a na1 na2 na3 na4 na5 tap_a0 tap_a1 tap_a2 tap_a3 tap_a4 ring_pair_ring
+xb vin vss ctl_b rstb vs_b bp_b bn_b nb1 nb2 nb3 nb4 nb5 tap_b0 tap_b1 tap_b2 tap_b3 tap_b4 ring_pair_ring
+
+* differential degeneration: a difference of the controls sees xr in parallel with half of xrc, about half of
+* xr, while the common current sees xr alone, so the gain per hertz of ring frequency is set apart from the current
+xrc vs_a vs_b vss sky130_fd_pr__res_high_po w=0.39 l=89.6
 
 .ends ring_pair
