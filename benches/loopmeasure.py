@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Figures of the loop benches, from the table that the deck writes with wrdata.
 
-Usage: loopmeasure.py regulation|load_step [--table FILE] [--windows 50]
+Usage: loopmeasure.py regulation|load_step|load_ramp [--table FILE] [--windows 50] [--still N]
 The table defaults to $SIGNOFF_DIR/wave.txt.
 """
 
@@ -66,6 +66,17 @@ def rising_edges(time, signal, threshold):
     return edges
 
 
+def crossings(time, signal, threshold):
+    """Times at which signal passes threshold in either direction, interpolated."""
+    edges = []
+    for index in range(1, len(signal)):
+        before, after = signal[index - 1], signal[index]
+        if (before < threshold <= after) or (before > threshold >= after):
+            share = (threshold - before) / (after - before)
+            edges.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return edges
+
+
 def bracket(time, instant):
     if instant < time[0] or instant > time[-1]:
         raise MeasureError(f"{instant:.4g} s lies outside the run")
@@ -108,6 +119,18 @@ def codes_from_bits(table, bits, high):
     return codes
 
 
+def window_codes(table, windows, high):
+    """The code of each window, read at the last row before mid-window, because a
+    code is a word whose bits change a few ps apart."""
+    time = column(table, "time")
+    codes = codes_from_bits(table, 11, high)
+    return [codes[bracket(time, 0.5 * (a + b))[0]] for a, b in windows]
+
+
+def changes_of(codes):
+    return sum(1 for a, b in zip(codes, codes[1:]) if a != b)
+
+
 def windows_at_end(table, count):
     """The last count clock windows, as (start, stop) pairs of rising edges."""
     time = column(table, "time")
@@ -134,10 +157,8 @@ def regulation(table, count):
     error = max(abs(v - vref) for v in steady)
     ripple = max(steady) - min(steady)
 
-    codes = codes_from_bits(table, 11, high)
-    # a code is a word, so it is read at the last row before mid-window
-    sampled = [codes[bracket(time, 0.5 * (a + b))[0]] for a, b in windows]
-    changes = sum(1 for a, b in zip(sampled, sampled[1:]) if a != b)
+    sampled = window_codes(table, windows, high)
+    changes = changes_of(sampled)
 
     release = rising_edges(time, column(table, "v(rst_n)"), high / 2)
     if not release:
@@ -163,39 +184,77 @@ def regulation(table, count):
     }
 
 
-def load_step(table, count):
+def step_instant(time, current):
+    """Start of the 1 ns load edge, up or down: the first pass through the middle of
+    the step, less half the edge."""
+    first, last = current[0], current[-1]
+    if abs(last - first) < 1e-6:
+        raise MeasureError("the load step never happens")
+    middle = crossings(time, current, 0.5 * (first + last))
+    if not middle:
+        raise MeasureError("the load step never happens")
+    return middle[0] - 0.5e-9
+
+
+def load_step(table, count, still=0):
     time = column(table, "time")
     vout = column(table, "v(vout)")
     vref = mean_between(time, column(table, "v(vref)"), time[0], time[-1])
-    step = column(table, "i(vstep)")
-    rising = rising_edges(time, step, 0.5 * max(step))
-    if not rising or max(step) <= 0:
-        raise MeasureError("the load step never happens")
-    # the 50 % point of a 1 ns edge, back to its start
-    step_time = rising[0] - 0.5e-9
-    windows, _ = windows_at_end(table, count)
-    final_start = windows[0][0]
-    if final_start <= step_time:
+    step_time = step_instant(time, column(table, "i(vstep)"))
+    windows, high = windows_at_end(table, max(count, still))
+    final_start = windows[-count][0]
+    if windows[0][0] <= step_time:
         raise MeasureError("the final windows start before the step")
     final = mean_between(time, vout, final_start, time[-1])
     after = [(t, v) for t, v in zip(time, vout) if t >= step_time]
-    droop = vref - min(v for _, v in after)
     last_outside = step_time
     for t, v in after:
         if abs(v - final) > SETTLE_SHARE * final:
             last_outside = t
-    return {
-        "droop_mv": droop * 1e3,
+    figures = {
+        "droop_mv": (vref - min(v for _, v in after)) * 1e3,
+        "overshoot_mv": (max(v for _, v in after) - vref) * 1e3,
         "settle_us": (last_outside - step_time) * 1e6,
         "vout_final_v": final,
+    }
+    if still:
+        figures["code_changes"] = changes_of(window_codes(table, windows[-still:], high))
+    return figures
+
+
+def load_ramp(table):
+    """Figures over the ramp, from its first rise above 1 % of its height to the end."""
+    time = column(table, "time")
+    vout = column(table, "v(vout)")
+    ramp = column(table, "i(vramp)")
+    height = max(ramp) - ramp[0]
+    if height <= 0:
+        raise MeasureError("the load ramp never rises")
+    begin = next(t for t, i in zip(time, ramp) if i - ramp[0] > 0.01 * height)
+    clock = column(table, "v(clk)")
+    high = max(clock)
+    edges = [t for t in rising_edges(time, clock, high / 2) if t >= begin]
+    if len(edges) < 3:
+        raise MeasureError("fewer than two clock windows during the ramp")
+    windows = list(zip(edges, edges[1:]))
+    codes = window_codes(table, windows, high)
+    vref = mean_between(time, column(table, "v(vref)"), begin, time[-1])
+    during = [v for t, v in zip(time, vout) if t >= begin]
+    return {
+        "largest_step_lsb": max(abs(b - a) for a, b in zip(codes, codes[1:])),
+        "ramp_steps": changes_of(codes),
+        "ripple_mv": (max(during) - min(during)) * 1e3,
+        "vout_error_mv": max(abs(v - vref) for v in during) * 1e3,
     }
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["regulation", "load_step"])
+    parser.add_argument("bench", choices=["regulation", "load_step", "load_ramp"])
     parser.add_argument("--table")
     parser.add_argument("--windows", type=int, default=50)
+    parser.add_argument("--still", type=int, default=0,
+                        help="load_step: also count code changes over this many last windows")
     args = parser.parse_args(argv)
     path = args.table
     if path is None:
@@ -206,8 +265,12 @@ def main(argv=None):
         path = os.path.join(folder, "wave.txt")
     try:
         table = read_table(path)
-        figures = regulation(table, args.windows) if args.bench == "regulation" \
-            else load_step(table, args.windows)
+        if args.bench == "regulation":
+            figures = regulation(table, args.windows)
+        elif args.bench == "load_step":
+            figures = load_step(table, args.windows, args.still)
+        else:
+            figures = load_ramp(table)
     except MeasureError as error:
         print(f"loopmeasure: {error}", file=sys.stderr)
         return 1

@@ -1,7 +1,7 @@
 nitquietldo design
 ==================
 
-nitquietldo regulates a 1.2 V rail from a 1.6 to 1.95 V input with an 11-bit array of PFET switches onto a 400 pF MIM capacitor. A pair of matched current-starved ring oscillators measures Vout against Vref, and a controller in SystemVerilog moves an integrator only when the measured error leaves a hold zone. The code therefore stands still in steady state, and the output has no limit cycle.
+nitquietldo regulates a 1.2 V rail from a 1.6 to 1.95 V input with an 11-bit array of PFET switches onto a 400 pF MIM capacitor. A pair of matched current-starved ring oscillators measures Vout against Vref. The rings swap their inputs every 20 ns window, so that the pair's own offset alternates in sign and cancels, and a controller in SystemVerilog moves an integrator only when the demodulated error leaves a hold zone. The code therefore stands still in steady state.
 
 Blocks
 ------
@@ -16,7 +16,10 @@ Each analog block is a subcircuit in its own file under ``cells/``. The logic is
      - Content
    * - ring_pair
      - ``cells/ring_pair.spice``
-     - two five-stage current-starved rings on vin, starved by vout and by vref, each with a feed-forward V-to-I bias, phase taps, a self-correcting Johnson prescaler (divide by eight) and a parity flop; both rings stop in state 0 while rst_n is low (``sizing/ring_pair.rst``)
+     - the matched core, drawn by ``layout/ring_pair.py``: two five-stage current-starved rings on vin, each with a feed-forward V-to-I bias and five phase-tap inverters, a resistor joining the two V-to-I source nodes, a transmission-gate pair at each ring's control input that starves ring a by vout and ring b by vref while swap is low and the reverse while it is high, and the reset devices that stop both rings in state 0 (``sizing/ring_pair.rst``)
+   * - ring_divider
+     - ``cells/ring_divider.spice``
+     - one per ring, on transistors: phase buffers, a self-correcting Johnson prescaler (divide by eight) clocked by the ring and a parity flop
    * - pass_driver
      - ``cells/pass_driver.spice``
      - one inverter on vin for each of the 37 gate lines
@@ -27,8 +30,8 @@ Each analog block is a subcircuit in its own file under ``cells/``. The logic is
      - ``cells/output_cap.spice``
      - 220 plates of sky130_fd_pr__cap_mim_m3_1, 30 by 30 um, 400 pF
    * - ldo_ctrl
-     - ``rtl/ldo_ctrl.sv``, ``rtl/ring_readout.sv``, ``rtl/period_counter.sv``
-     - readout, phase difference, hold zone, step, integrator and gate-line decoder
+     - ``rtl/*.sv``
+     - readout, swap and demodulation, window-length check, hold zone, code-scaled PI law, integrator behind a clock gate, gate-line decoder
    * - ldo_core
      - ``cells/ldo_core.spice``
      - the top netlist with the bridges and the d_cosim instance, included by the loop benches
@@ -67,20 +70,69 @@ Ports of ldo_core
 Quantizer and readout
 ---------------------
 
-Each ring's five phase taps step through ten states per period in a thermometer code, so one bit changes per edge. The prescaler advances on the ring's 9 to 0 transition and divides by eight, with one bit changing per period. The parity flop captures the parity of the prescaler state on the 4 to 5 transition, half a ring period later. Two 4-bit Gray period counters per ring count prescaler periods on the two edges of its top bit, and the sampled prescaler state selects the one that is not changing.
+Each ring's five phase taps step through ten states per period in a thermometer code, so one bit changes per edge. In ring_divider the prescaler advances on the ring's 9 to 0 transition and divides by eight, with one bit changing per period, and the parity flop captures the parity of the prescaler state on the 4 to 5 transition, half a ring period later. Two 4-bit Gray period counters per ring in the controller count prescaler periods on the two edges of its top bit, and the sampled prescaler state selects the one that is not changing.
 
-At every rising edge of clk all phase, prescaler, parity and counter bits are sampled, and a second register takes them again on the falling edge. The count of each ring is N = 10 (8 P + p) + r modulo 1280, where P is the period count, p the prescaler state and r the ring state. Near the wrap (r in 0 to 2, or 7 to 9) the parity shows whether the prescaler had already advanced, and the count is corrected by one prescaler step. The controller keeps only the phase difference N_out - N_ref, and its change over window k is d[k]. A higher Vout speeds the out ring, so a positive d lowers the code.
+One rank of flops samples every phase, prescaler, parity and counter bit of both rings on the rising edge of clk. Every sampled group changes one bit per edge, so a flop caught changing leaves a count one state off at most. The count of each ring is N = 10 (8 P + p) + r modulo 1280, where P is the period count, p the prescaler state and r the ring state. Near the wrap (r in 0 to 2, or 7 to 9) the parity shows whether the prescaler had already advanced, and the count is corrected by one prescaler step.
+
+The same rising edge toggles swap. While swap is low, ring a is starved by vout and ring b by vref, and c[k] = +1 for a window k that ran so. The raw change of N_a - N_b over window k contains the error and the pair's offset O, and the demodulated change d[k] = c[k] (change of N_a - N_b) is positive when Vout is high. The offset enters d[k] as c[k] O, so it alternates in sign and cancels in the two-window sum s[k] = d[k] + d[k-1], which is the controller's only error estimate. The cancellation needs two windows of equal length. The rings leave reset on a clk edge through the controller's ring_rst_n, so the first window is a whole one, and the law waits five windows after that. A window of another length is found from the advance of the ring that saw vref, compared with that ring's advance two windows earlier, and from a change of d[k] against d[k-2] of more than 48 counts, which catches a clk pause whose advance aliases modulo 1280. Either holds the integrator for that window and the next.
 
 Control law
 -----------
 
-The two-window sum s[k] = d[k] + d[k-1] removes the quantization of a single reading. The integrator holds while \|s\| <= 3, which is the hold zone of one count either side. Outside it the step is
+The integrator holds while \|s\| <= 4, since s carries up to four counts of quantization with swapping. A holding loop leaves the zone only at \|s\| > 5, so an equilibrium at the zone's edge does not step on quantization alone. The integral carries four fraction bits. Every step below is scaled by the unit u, the integral's code cut to its two leading bits (at least 64) over 256. The code at a given load is about the load current over the unit current, so u makes the loop gain in volts per count nearly the same from 0.5 to 2 mA and at every corner, at the cost of two shifts and an add. A step of Q u / 16 LSB moves the held Vout by about 0.3 Q mV, so the near-zone quantum of 32 is about one count.
 
-   step = -(T(d[k]) + KD x (d[k] - d[k-1])), capped at +-256 LSB,
+.. list-table::
+   :header-rows: 1
 
-with T(d) = sign(d) for \|d\| <= 2 and 2 d beyond, and KD = 24. While \|s\| <= 6 the difference d[k] - d[k-1] is clipped to one count, because a quantization event alone can move it by up to four. The integrator saturates at 0 and 2047 and is reset to 0. From reset until d first reaches zero, T(d) is capped at 64 LSB. The out ring stalls below about 0.7 V, so without this soft start the code ramps far past its final value before the ring reports the rise, and Vout overshoots by about 300 mV at tt. The gains come from ``sizing/loop_study.py``, a discrete-time model of the loop at the four corners, both loads, start-up, the load step at thirteen instants from 0 to 19.9 ns after the clock edge and a slow load ramp. Its table is ``sizing/tables/loop_study.txt``.
+   * - Region
+     - Integral, per window
+     - Code
+   * - hold, \|s\| <= 4
+     - unchanged
+     - the integral (the proportional part is given back)
+   * - near, \|s\| <= 6
+     - 32 u / 16 LSB toward the zone, every eighth window
+     - the integral
+   * - far
+     - (8 \|s\| + 10 max(\|s\| - 12, 0)) u / 16 LSB toward the zone
+     - the integral less (8 max(\|s\| - 4, 0) + 6 max(\|s\| - 10, 0)) u / 16 LSB toward the zone
+   * - soft start
+     - 4 (\|s\| - 4) LSB, at most 48, less a brake of 4 u \|d[k] - d[k-2]\| / 16 LSB
+     - the integral
 
-The integrator and the gate lines are registered together, so a phase change before clk edge k moves the gate lines at edge k+1. The first step after reset is taken at the fifth edge, once the difference history is valid.
+Every step of the code is capped at 256 LSB, and the integral saturates at 0 and 2047 and resets to 0. The soft start runs from reset until s first reaches zero or the hold zone. The out ring stalls below about 0.85 V, so without it the code would ramp far past its final value before the ring reports the rise. The gains come from ``sizing/loop_study.py``, a register-level copy of the law around a discrete-time model of the rings, array and output at the four corners. It runs every load from 0.5 to 2 mA in 0.1 mA steps, start-up, load steps up and down at thirteen instants from 0 to 19.9 ns after the clock edge, a slow load ramp, reset in operation and a missing clk edge, each with raw offsets of 0, +-41 and +-69 counts. Its table is ``sizing/tables/loop_study.txt``, and ``tests/rtl/law_match.py`` checks that the RTL and the study take the same steps.
+
+The integrator, code and gate lines are registered together behind the clock gate, so a phase change before clk edge k moves the gate lines at edge k+1. The gate opens on a window that the law acts on and on a give-back.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Flops
+     - Clock
+     - Bits
+   * - sampling rank (phases, prescaler, parity and both period counters of both rings)
+     - clk, every window
+     - 36
+   * - last count of each ring
+     - clk, every window
+     - 22
+   * - reference advance, two windows
+     - clk, every window
+     - 16
+   * - d, two windows
+     - clk, every window
+     - 16
+   * - swap, ring reset, warm-up, window check, start, engaged, near count, the started flag of each ring
+     - clk, every window
+     - 13
+   * - integral, code and gate lines
+     - gated clk
+     - 63
+   * - Gray period counters
+     - prescaled ring clocks
+     - 16
+
+103 flops are clocked every window.
 
 Pass array
 ----------

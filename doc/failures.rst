@@ -19,13 +19,19 @@ Start-up overshoot
    The regulation bench at tt and 0.5 mA overshot to 1.50 V (300 mV) after reset. The out ring stalls below about 0.7 V, so d stays at its most negative value while the code ramps by up to 152 LSB a window, and the ring reports the rise only after Vout has passed 1 V. The loop study's first ring model was linear from 0.58 V and showed 74 mV. The ring model now follows the ring_pair bench's curve, and a soft start caps the integral term at 64 LSB from reset until d first reaches zero. The same bench then overshoots by 13 mV at 0.5 mA and 19 mV at 2 mA.
 
 Creep at the edge of the hold zone (open)
-   At tt and 0.5 mA the regulation bench settles at -8.6 mV, the edge of the hold zone, while the 1 us time constant of the load is still settling, so the code takes two single-LSB steps inside the last 50 windows and the hold row fails. A quantization kick beside the hold zone (-32 then +24 LSB) left a residue of 8 LSB, which at 2.4 kohm moves the equilibrium by about 48 mV. The same residue makes the load step at tt hunt by about 40 mV for a microsecond, so its settling is 1.1 us. A run without the soft start, which reached the same state by another path, held still and settled in 0.71 us, so the figures depend on the path. The fix is still to be found.
+   At tt and 0.5 mA the first regulation bench settled at -8.6 mV, the edge of the hold zone, and the code took two single-LSB steps inside the last 50 windows. A quantization kick of the derivative term beside the hold zone had left a residue of 8 LSB in the code. The position-form PI law gives its proportional part back in the hold zone, which removed that residue (see Proportional term on a quantized rate). A slower creep remains. With swapping, s carries up to four counts of quantization, so the loop can stop anywhere within about two counts of Vref, and a later window whose quantization adds up can leave the zone and take one near-zone step toward Vref. On the resized pair the regulation bench held at -13 mV at ss_cold and 2 mA for 2.2 us and then stepped once at 3.53 us, and at ff_cold and 0.5 mA it held at -13 mV and stepped once at 3.63 us, so the hold row fails in those two runs. Five attempts are recorded. The first law limit-cycled at ff_cold (9 changes). The code-scaled law with a near-zone quantum of 96 stepped once late at ss_cold and 2 mA. A quantum of 32 gave the two late steps above. In the loop study (offsets 0 and +-41 counts, 192 steady runs) a quantum of 32 leaves 6 runs with late changes, a stricter entry into the zone (\|s\| <= 2 after a step) 2, and that entry with a wider exit (\|s\| > 6) none but a static error of up to 29.9 mV at ss_hot, too close to the 30 mV row. A trim that averages s over 16 or 32 windows of hold and steps when the mean exceeds one count acted again before the 1 us time constant of the load had shown its last step, and added changes. The loop study also shows near-zone changes between 1.2 and 2.2 us after 153 of 312 load steps.
 
 Simulation time
    A 300 ns loop run took 139 s with ngspice's defaults, so a 4.2 us run would take over half an hour. XSPICE lowers trtol to 1, and the sparse solver is slow on 2,546 equations. KLU and xtrtol = 7 brought the 4.2 us run to 8 to 10 minutes with the same trajectory to within the code's own scatter.
 
 Operating point of the loop benches
    With the second cut of ring_pair the regulation and load_step benches at tt did not finish in 30 minutes. Gmin and source stepping both failed on the free-running rings at full supply, and the transient then made no progress. The loop benches now ramp vin from 0 V over 20 ns, so the operating point is the trivial one, and a 300 ns run takes 19 s.
+
+Load step down from the start of the run
+   The first load_step_down deck drew its extra 0.8 mA from time zero, which pulled vout to -0.85 V before start-up and gave a meaningless droop of 1.94 V (``make step-down``, tt). The extra current now ramps in over 200 ns from 1.2 us, once start-up is over.
+
+Ring start-up measured over too short a span
+   ring_start measured ten periods between 250 and 300 ns, and at ss_cold the extracted pair's 204 MHz ring needs 49 ns for them, so the measurement fell out of the run and ngspice divided by zero. It now measures eight periods.
 
 Controller and co-simulation
 ----------------------------
@@ -58,10 +64,76 @@ Count size over the corners
    The first cut spanned 5.96 mV at ff_cold to 12.18 mV at ss_hot, against 7 to 11 mV, because the resistor corner and vin moved K with the devices, and at ss and 1.6 V the weak ring switches rather than the starvers set the edges. Stronger switches, short taps and a V-to-I device in strong inversion bring the span to 7.32 to 10.78 mV at the four corners and the crossings.
 
 Supply current of the rings (open)
-   The pair draws 80 to 140 uA in the ring_pair bench (115 uA at tt), against a budget of about 70 uA. At tt the rings and bias take 59 uA, the phase taps and buffers 24 uA and the flops and clocks 32 uA. Reaching 70 uA would need the ring near 220 MHz at tt, which the 200 MHz floor at ss_cold does not allow, or flops with fewer clocked devices.
+   The pair with its two dividers draws 168 uA in the ring_pair bench at tt (112 to 213 uA over the corners), against the plan's 105 uA for all of the regulator's transistors. The ring frequency row asks for 200 MHz at ss_cold, which sets the common current of the bias, and the dividers' flops and phase buffers take about a third of it. The quiescent row at tt (200 uA) is met, but the goal that adds the logic's current is not (see ``doc/design_review.rst``, finding 15).
 
-Bias time constant at ss_hot (open)
-   The bn node of the bias settles in 2.23 ns at ss_hot against 2 ns (63 % of a 40 mV step, plain ngspice).
+Bias time constant at ss_hot
+   The bn node of the first cut's bias settled in 2.23 ns at ss_hot against 2 ns (63 % of a 40 mV step, plain ngspice). Short nfet diodes and starvers and lvt pfet diodes bring it to 1.03 to 1.60 ns on the extracted pair (ring_pair bench, tau_ns).
 
-Ring offset (open)
-   From the kit's mismatch figures and the gm/ID tables, the small lvt diodes put each ring's current off by about 20 % per sigma, about 80 mV per ring, or about 330 mV at 3 sigma for the pair, against 10 mV. Sizes that reach 10 mV would need about 100 times the area and a 20 ns bias time constant. Swapping which ring sees vout every window is needed, so that the offset alternates in sign and cancels in s[k].
+Ring offset
+   From the kit's mismatch figures and the gm/ID tables, the small lvt diodes of the first cut put each ring's current off by about 20 % per sigma, an estimated 330 mV at 3 sigma for the pair, against 10 mV. Sizes that reach 10 mV would need about 100 times the area and a 20 ns bias time constant. The rings are now swapped every window, so that the offset alternates in sign and cancels in s[k]. The resized pair's raw offset is 73 mV per sigma over 30 seeds at tt (``sizing/ring_pair.rst``), and with swapping on the offset left is under 0.2 mV in every sample.
+
+Swapped ring pair
+-----------------
+
+Count with swapping and wire loads
+   With the first cut's sizes and swap gates added, the count with swapping on was 15.1 mV at tt and 19.9 mV at ss_hot, with a bias time constant of 2.1 to 2.6 ns (ring_pair bench). The estimated wire loads slowed the rings by about a quarter, and each swap costs 2 tau / T of the signal. The bias was resized (R from 65 to 28 kohm, mirror ratio from 4 to 1.76, short nfet starvers), which gave tau of 0.86 to 1.23 ns and a count of 8.0 to 12.8 mV on the schematic.
+
+Mirror ratios across model bins
+   The flattest sizings in the sweeps came only from narrow diodes and wide starvers that fell in different width bins of the kit's models, and any width change lost the flatness. Each diode and its starvers are now in one bin.
+
+Fingers pick the wrong bin
+   An lvt pfet with w = 2 and nf = 4 stopped ngspice on a BSIM4 parameter check (Delta < 0), because the bin is chosen by the total width. The bias devices are single-finger.
+
+Phase interpolation in the count measurement
+   Linear interpolation between state changes moved each ring's measured frequency by up to 0.5 % with the other ring's control, because the ten states are not equally long. ``benches/ringmeasure.py`` takes a ring's phase from its last whole period for each kind of state change.
+
+prescaler_start did not test ring b
+   Started from the operating point, a runt first clock moved ring b's prescaler into a valid state before the first read. The bench now starts both rings from a full-swing ``.ic`` pattern.
+
+Ring nodes in the first floorplan
+   Alternating ring a and ring b column by column with a 5 um routing channel between separately ringed pmos and nmos rows put 4 to 9 fF on each ring node and cut f_ref to 145 MHz (extracted ring_pair bench at tt). The rows now share gates and diffusion, the stages are folded in the order 1 5 2 4 3, and the ring nodes run on spaced met2 tracks.
+
+Rings pulling each other
+   A checkerboard of the two rings put 1.97 fF between their nodes, and a trial without shields (1.45 fF) locked the rings to one frequency with their controls 8 mV apart. The rings are interleaved in column blocks with met3 risers beside vss shields, and a bias track that ran beside the other ring's node was moved, which leaves about 0.16 fF between the rings and a pull of 0.11 MHz (scratch testbench, swap held low, tt, 1.2 us).
+
+Count of the extracted pair
+   The extracted pair's count at tt was 12.56 mV against 9.77 mV on the schematic with estimated loads (ring_pair bench, tt), because the interleaving puts about 4.6 fF on the two ring nodes that change rows, and 11 to 13 fF on bp and bn. The pair is resized on its extraction.
+
+Gain spread of the extracted pair
+   Four sizings of the extracted pair were tried for a count of 7 to 11 mV at every corner. The resized schematic of a single degenerated V-to-I per ring gave 8.0 to 12.8 mV with estimated wire loads, and 10.2 to 16.5 mV once extracted. Lowering the degeneration alone raised the current with the gain, past the quiescent row. The two rings' V-to-I source nodes are now joined by a resistor (``xrc``), so that a difference of the controls sees about half the resistance that their common level does, and the gain is set apart from the ring current. With 206 squares of ``xr`` the count was 6.95 to 10.68 mV, but the ring frequency at vref fell to 134 MHz at ss_cold against the 200 MHz row. With 128 squares of ``xr`` and 242 squares of ``xrc`` the count is 7.05 to 10.99 mV and the frequency 204 to 318 MHz (ring_pair bench on the extracted pair, four corners). The count spans 1.56 to 1, against 1.57 for the band, so there is almost no room left for mismatch and the crossings.
+
+Control law with swapping
+-------------------------
+
+Window-length check on the summed advance
+   The sum of both rings' advances alternates between windows by up to the whole raw offset while the vout ring is stalled at start-up, so with an offset of -69 counts the loop held in every window and never started (loop study). The check compares the advance of the ring that saw vref with its own advance two windows earlier.
+
+Capped reference advance
+   Capping the stored advance at 127 hid a missing clk edge when the reference ring ran 121 states a window, and the disturb test saw 256 LSB steps. The cap is 255.
+
+A pause aliased to nothing
+   A 16-window clk pause aliases to nothing modulo 1280 when a ring runs exactly 80 states a window, and the leftover offset then gave 256 LSB steps (``tests/rtl/tb_disturb.sv``). A change of s[k] beyond 48 counts in one window also holds the integrator.
+
+Proportional term on a quantized rate
+   The first swapped law stepped on KP (d[k] - d[k-2]). That rate carries up to 4 counts of quantization, so beside the hold zone every window got a random kick of up to 24 LSB, and its residue of up to 48 LSB stayed in the code when Vout re-entered the zone. Vout then crept towards an equilibrium far from where it stopped and left the zone again 1 to 2 us after a step (loop study), and a transistor run at tt showed 5.5 mV of creep in the last 50 windows. The law is now a position-form PI whose proportional part is given back when Vout re-enters the hold zone.
+
+Single-window fast path
+   A fast path that stepped on the offset-corrected single-window error wound up and rang with droops of 300 to 500 mV in the loop study, and with small gains it gave nothing over a proportional gear. It was removed with the offset estimate, and the droop is held by the proportional part, which grows beyond |s| = 10.
+
+Gain spread over the corners
+   One LSB moves the error rate by 0.0064 counts per window at ss_cold and 0.025 at ff_cold. With fixed gains no law of about 700 tried met the droop at ss_cold without ringing at ff_cold. Every step is now scaled by the integrator's code cut to two leading bits, which at a given load is the inverse of the unit current, so the droop is 161 to 165 mV at every corner in the loop study.
+
+Integral action too slow for settling (open)
+   With the code-scaled law, the integrator holds about 60 % of the needed change when Vout re-enters the hold zone after the 0.8 mA step, so Vout droops again by 40 to 60 mV, and the worst case of the loop study settles within 1 % in 1.26 to 1.82 us against 1 us (many instants settle in 0.64 to 0.99 us). Four attempts are recorded. The first swapped law settled in 1.02 to 2.2 us in the loop study. The code-scaled PI law settled in 1.16 to 1.35 us. A search over integral gains of 12 to 32, a unit frozen at the step, a pause of the integrator, wider dead bands, a derivative term and a partial give-back of the proportional part (4 to 6 eighths) found none better, and integral gains of 16 and above limit-cycled at ff_cold or ss_hot. Halving the gains beyond the knees for the stability of the resized pair left the worst case at 1.82 us at ff_cold. The cause is structural. The hold zone of \|s\| <= 4 is wider than the 1 % band (12 mV), the load's own time constant of 115 to 460 ns sets how fast Vout can return, and the stillness of the code limits the integral gain. Settling in 1 us needs an architecture change, such as the adaptive clock of the plan's later steps.
+
+Limit cycle at ff_cold above 1.3 mA
+   With the extracted pair's counts in the loop study (7.05 mV at ff_cold, 8.0 mV before), the code cycled between 0 and about 1100 LSB with 256 LSB steps from 1.3 to 1.7 mA at ff_cold, 417 mV peak to peak. The gains beyond the knees (KI_FAR on \|s\| > 12, KP_FAR on \|s\| > 10) make the loop gain grow with the error, so a large swing feeds itself, and the unit grows with the code as it winds up. Raising KP made it worse, and neither the window-length nor the slope tolerance took part. KI_FAR is now 10 and KP_FAR 6, which leaves no limit cycle at any load or corner in the loop study and raises the droop by at most 7 mV (tt).
+
+Soft start that never ends
+   At ss_cold and 2 mA the soft start brought Vout into the hold zone 19 mV low without s ever reaching zero, so the loop stayed in start mode, and a window that left the zone 2 us later took a 24 LSB start step (loop study). The soft start now also ends when Vout first enters the hold zone.
+
+Near-zone quantum of three counts
+   At ff_cold and 0.5 mA the regulation bench held still from 2.45 us, but its last near-zone step of 3 LSB moved Vout by about 25 mV with the 0.96 us time constant of the load, so 6.7 mV of that tail fell into the last 50 windows and the ripple row failed. The near-zone quantum of 96 u / 16 LSB is about 28 mV of held Vout at any load, because u follows the load. It is now 32, about one count.
+
+Controller timing (open)
+   A synthesis-only netlist of the controller (the flow's Yosys, no placement) timed with OpenSTA has a longest path of 31 ns at tt and about 65 ns at the slow corner, against the 20 ns window. The readout alone, from the sampling flops to the ring count, takes about 14 ns at the slow corner. Applying the code half a window sooner, which cut the loop study's droop by about 17 mV, is out of reach for the same reason. The datapath must be restructured (a mixed-radix readout whose digit differences are merged without carry chains) before the flow can close.

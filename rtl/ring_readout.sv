@@ -3,6 +3,7 @@
 module ring_readout (
   input  logic        clk,
   input  logic        rst_n,
+  input  logic        ring_rst_n,
   input  logic [4:0]  phase,
   input  logic [3:0]  prescaler,
   input  logic        parity,
@@ -11,8 +12,6 @@ module ring_readout (
 
   logic [3:0]  gray_a;
   logic [3:0]  gray_b;
-  logic [17:0] sample_rise;
-  logic [17:0] sample_fall;
   logic [4:0]  phase_sample;
   logic [3:0]  prescaler_sample;
   logic        parity_sample;
@@ -24,26 +23,29 @@ module ring_readout (
   logic [3:0]  binary_b;
   logic [3:0]  period;
   logic [6:0]  wraps;
-  logic        leaving;
+  logic        moved;
   logic        started;
   logic        correct;
   logic        lagging;
   logic        leading;
 
   // period counters, half a prescaler period apart
-  period_counter u_count_a (.clock(~prescaler[3]), .rst_n, .gray(gray_a));
-  period_counter u_count_b (.clock(prescaler[3]),  .rst_n, .gray(gray_b));
+  period_counter u_count_a (.clock(~prescaler[3]), .rst_n(ring_rst_n), .gray(gray_a));
+  period_counter u_count_b (.clock(prescaler[3]),  .rst_n(ring_rst_n), .gray(gray_b));
 
-  // rising-edge sample, falling-edge copy
+  // single sampling rank
+  //
+  // every sampled group is a code in which one bit changes per ring or prescaler
+  // edge, so a flop caught changing leaves the count one state off at most. the
+  // sample is first used at the next rising edge, so whatever the law's logic
+  // leaves of the window is the time a metastable flop has to resolve. the kit's
+  // flops resolve in tens of picoseconds per e-fold, so a few nanoseconds of
+  // slack on that path keep the failure rate far below one in the life of the
+  // part, and a second rank would only add latency.
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) sample_rise <= '0;
-    else        sample_rise <= {gray_b, gray_a, parity, prescaler, phase};
-
-  always_ff @(negedge clk or negedge rst_n)
-    if (!rst_n) sample_fall <= '0;
-    else        sample_fall <= sample_rise;
-
-  assign {gray_b_sample, gray_a_sample, parity_sample, prescaler_sample, phase_sample} = sample_fall;
+    if (!rst_n) {gray_b_sample, gray_a_sample, parity_sample, prescaler_sample, phase_sample} <= '0;
+    else        {gray_b_sample, gray_a_sample, parity_sample, prescaler_sample, phase_sample} <=
+                  {gray_b, gray_a, parity, prescaler, phase};
 
   // invalid codes go to the nearest state by hamming distance, the lowest on a tie
   always_comb
@@ -85,19 +87,23 @@ module ring_readout (
 
   // wrap race between the phases and the prescaler
   //
-  // the reset parity of 0 matches prescaler state 0, so a correction is wrong only
-  // while the ring is still in states 0 to 2 of its first period. every sample can
-  // land at one prescaler phase when the ring runs at a multiple of 400 MHz, so the
-  // flag that allows corrections takes any sign of progress, not only a parity of 1.
-  assign leaving = parity_sample || prescaler_state != 3'd0 || ring_state >= 4'd3 ||
-                   gray_a_sample != 4'd0 || gray_b_sample != 4'd0;
+  // parity 0 after reset matches prescaler state 0, so in states 0 to 2 of the
+  // ring's first period the parity says nothing, and a correction there would
+  // add a period. the same sample recurs at every wrap of the whole count, so
+  // a flag remembers any sign of progress since the rings left reset. only the
+  // first sample after release can catch the first wrap with a late prescaler
+  // before any progress was seen, and the controller's warm-up keeps that
+  // sample out of every step.
+  assign moved = parity_sample || prescaler_state != 3'd0 || ring_state >= 4'd3 ||
+                 gray_a_sample != 4'd0 || gray_b_sample != 4'd0;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)       started <= 1'b0;
-    else if (leaving) started <= 1'b1;
+  always_ff @(posedge clk or negedge ring_rst_n)
+    if (!ring_rst_n) started <= 1'b0;
+    else if (moved)  started <= 1'b1;
+
+  assign correct = started || moved;
 
   // the parity of johnson state p is the lowest bit of p
-  assign correct = started || leaving;
   assign lagging = correct && ring_state <= 4'd2 && prescaler_state[0] == parity_sample;
   assign leading = correct && ring_state >= 4'd7 && prescaler_state[0] != parity_sample;
 

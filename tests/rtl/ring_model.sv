@@ -1,13 +1,19 @@
 `timescale 1ns / 1fs
 
-module ring_model (
+// SIDE 0 is ring a, which sees vout while swap is low; SIDE 1 is ring b
+module ring_model #(
+  parameter bit SIDE = 1'b0
+) (
   input  logic       rst_n,
+  input  logic       swap,
   output logic [4:0] ph,
   output logic [3:0] pre,
   output logic       par
 );
 
   realtime state_time      = 0.25;
+  real     error_states    = 0.0;
+  real     offset_states   = 0.0;
   realtime phase_delay     = 0.0;
   realtime prescaler_delay = 0.15;
   realtime parity_delay    = 0.1;
@@ -23,17 +29,27 @@ module ring_model (
     return (value <= 5) ? 5'((1 << value) - 1) : 5'(5'b11111 << (value - 5));
   endfunction
 
+  // extra states a window while this ring sees vout, and the offset on top
+  function automatic realtime period();
+    real rate = 1.0 / state_time + offset_states / 20.0;
+    if (swap == SIDE) rate += error_states / 20.0;
+    return 1.0 / rate;
+  endfunction
+
   initial begin
     ph  = '0;
     pre = '0;
     par = 1'b0;
   end
 
-  // prescaler and parity flops
+  // reset holds the ring in state 0 and clears the prescaler and parity flops
   always @(negedge rst_n) begin
+    state = 0;
+    wraps = 0;
     pre   = '0;
     par   = 1'b0;
-    wraps = 0;
+    ph            <= #(phase_delay) '0;
+    visible_state <= #(phase_delay) 0;
     visible_wraps <= #(phase_delay) 0;
   end
 
@@ -52,8 +68,9 @@ module ring_model (
 
   // one ring edge
   task automatic tick();
+    if (!rst_n) return;
     if (state == 4) capture_parity();
-    if (state == 9 && rst_n) begin
+    if (state == 9) begin
       advance_prescaler();
       wraps = wraps + 1;
     end
@@ -71,7 +88,7 @@ module ring_model (
   endtask
 
   initial forever begin
-    #(state_time);
+    #(period());
     if (running) tick();
   end
 

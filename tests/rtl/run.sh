@@ -1,61 +1,87 @@
 #!/usr/bin/env bash
+# usage: bash tests/rtl/run.sh [test ...], every test when none is named
 set -u
 
 out=build/rtl/tests
 mkdir -p "$out"
+passed=0
 failed=0
+listed=("$@")
 
-rtl=(rtl/ldo_ctrl.sv rtl/ring_readout.sv rtl/period_counter.sv)
-timed=(rtl/ldo_ctrl.sv rtl/ring_readout.sv tests/rtl/period_counter_timed.sv)
+rtl=(rtl/ldo_ctrl.sv rtl/ring_readout.sv rtl/period_counter.sv rtl/clock_gate.sv)
+timed=(rtl/ldo_ctrl.sv rtl/ring_readout.sv rtl/clock_gate.sv tests/rtl/period_counter_timed.sv)
 
-check() {
-  local name=$1 log=$2 status=$3
-  if [ "$status" -ne 0 ] || grep -q '^FAIL' "$log" || ! grep -q "^PASS $name\$" "$log"; then
-    echo "FAIL $name (log in $log)"
-    failed=1
-  else
+wanted() {
+  [ ${#listed[@]} -eq 0 ] && return 0
+  local name
+  for name in "${listed[@]}"; do
+    [ "$name" = "$1" ] && return 0
+  done
+  return 1
+}
+
+verdict() {
+  local name=$1 ok=$2 log=$3
+  if [ "$ok" -eq 0 ]; then
     echo "PASS $name"
+    passed=$((passed + 1))
+  else
+    echo "FAIL $name (log in $log)"
+    failed=$((failed + 1))
   fi
 }
 
 icarus() {
   local name=$1 top=$2
   shift 2
-  local log="$out/$name.log"
-  if iverilog -g2012 -s "$top" -o "$out/$name.vvp" "$@" >"$log" 2>&1; then
-    vvp -n "$out/$name.vvp" >>"$log" 2>&1
-    check "$name" "$log" $?
-  else
-    check "$name" "$log" 1
+  wanted "$name" || return 0
+  local log="$out/$name.log" ok=1
+  if iverilog -g2012 -s "$top" -o "$out/$name.vvp" "$@" >"$log" 2>&1 && vvp -n "$out/$name.vvp" >>"$log" 2>&1; then
+    if ! grep -q '^FAIL' "$log" && grep -q "^PASS $name\$" "$log"; then ok=0; fi
   fi
   grep -E '^(PASS|FAIL|note)' "$log" | sed 's/^/  /'
+  verdict "$name" $ok "$log"
 }
 
 icarus latency tb_latency "${rtl[@]}" tests/rtl/ring_model.sv tests/rtl/tb_latency.sv
-icarus law tb_law "${rtl[@]}" tests/rtl/ring_model.sv tests/rtl/tb_law.sv
 icarus readout tb_readout "${timed[@]}" tests/rtl/ring_model.sv tests/rtl/tb_readout.sv
 icarus reset tb_reset "${timed[@]}" tests/rtl/ring_model.sv tests/rtl/tb_reset.sv
+icarus disturb tb_disturb "${rtl[@]}" tests/rtl/ring_model.sv tests/rtl/tb_disturb.sv
+icarus sign tb_sign "${rtl[@]}" tests/rtl/ring_model.sv tests/rtl/tb_sign.sv
+
+# the law against the loop study's copy, edge by edge
+if wanted law; then
+  log="$out/law.log"
+  rm -f "$out/law_vectors.txt"
+  ok=1
+  if iverilog -g2012 -s tb_law -o "$out/law.vvp" "${rtl[@]}" tests/rtl/ring_model.sv tests/rtl/tb_law.sv >"$log" 2>&1 \
+     && vvp -n "$out/law.vvp" >>"$log" 2>&1 \
+     && python3 tests/rtl/law_match.py "$out/law_vectors.txt" >>"$log" 2>&1 \
+     && ! grep -q '^FAIL' "$log"; then
+    ok=0
+  fi
+  grep -E '^(PASS|FAIL|note)' "$log" | sed 's/^/  /'
+  verdict law $ok "$log"
+fi
 
 # reset bench must report every output known
-log="$out/logic_reset.log"
-bash benches/logic_reset.sh >"$log" 2>&1
-status=$?
-if [ $status -eq 0 ] && grep -qx 'unknown_outputs = 0' "$log"; then
-  echo "PASS logic_reset"
-else
-  echo "FAIL logic_reset (log in $log)"
-  failed=1
+if wanted logic_reset; then
+  log="$out/logic_reset.log"
+  ok=1
+  if bash benches/logic_reset.sh >"$log" 2>&1 && grep -qx 'unknown_outputs = 0' "$log"; then ok=0; fi
+  verdict logic_reset $ok "$log"
 fi
 
 # bus order through d_cosim
-log="$out/cosim_order.log"
-timeout 600 ngspice -b tests/cases/cosim_order.sp >"$log" 2>&1
-status=$?
-if [ $status -eq 0 ] && grep -qx 'cosim_order = PASS' "$log"; then
-  echo "PASS cosim_order"
-else
-  echo "FAIL cosim_order (log in $log)"
-  failed=1
+if wanted cosim_order; then
+  log="$out/cosim_order.log"
+  ok=1
+  if iverilog -g2012 -s ldo_ctrl_cosim -o build/rtl/ldo_ctrl.vvp rtl/*.sv >"$log" 2>&1 \
+     && timeout 600 ngspice -b tests/cases/cosim_order.sp >>"$log" 2>&1 && grep -qx 'cosim_order = PASS' "$log"; then
+    ok=0
+  fi
+  verdict cosim_order $ok "$log"
 fi
 
-exit $failed
+echo "rtl: $passed passed, $failed failed"
+[ $failed -eq 0 ] && [ $passed -gt 0 ]

@@ -4,15 +4,17 @@ module tb_logic_reset;
 
   logic        clk = 1'b0;
   logic        rst_n;
-  logic [4:0]  ph_o  = 5'b00000;
-  logic [3:0]  pre_o = 4'b0000;
-  logic        par_o = 1'b0;
-  logic [4:0]  ph_r  = 5'b00000;
-  logic [3:0]  pre_r = 4'b0000;
-  logic        par_r = 1'b0;
+  logic [4:0]  ph_a  = 5'b00000;
+  logic [3:0]  pre_a = 4'b0000;
+  logic        par_a = 1'b0;
+  logic [4:0]  ph_b  = 5'b00000;
+  logic [3:0]  pre_b = 4'b0000;
+  logic        par_b = 1'b0;
+  logic        swap;
+  logic        ring_rst_n;
   logic [36:0] gn;
   logic [10:0] code;
-  logic [47:0] unknown = '0;
+  logic [49:0] unknown = '0;
 
   ldo_ctrl dut (.*);
 
@@ -20,8 +22,8 @@ module tb_logic_reset;
 
   // every output bit that is x or z at any check after reset is asserted
   task automatic sample();
-    logic [47:0] outputs = {gn, code};
-    for (int index = 0; index < 48; index++)
+    logic [49:0] outputs = {swap, ring_rst_n, gn, code};
+    for (int index = 0; index < 50; index++)
       if ($isunknown(outputs[index])) unknown[index] = 1'b1;
   endtask
 

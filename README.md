@@ -1,63 +1,66 @@
 # nitquietldo
 
-nitquietldo is a digital low-dropout regulator for SKY130. It supplies a 1.2 V core rail at 0.5 to 2 mA from a 1.6 to 1.95 V input over -20 to 100 C, and it has no limit-cycle ripple. A pair of matched current-starved ring oscillators, one starved by Vout and one by Vref, is a multi-level quantizer. Every 20 ns window the controller reads both rings to one of ten states per period and takes the change of their phase difference. An 11-bit integrator moves only when that change leaves a hold zone of one count either side, so in steady state the code stands still. The integrator drives an array of 1.8 V PFET switches onto a 400 pF MIM capacitor.
+nitquietldo is a digital low-dropout regulator for SKY130. It supplies a 1.2 V core rail at 0.5 to 2 mA from a 1.6 to 1.95 V input over -20 to 100 C. A pair of matched current-starved ring oscillators is a multi-level quantizer. The rings swap their inputs every 20 ns window, so that the pair's own offset alternates in sign and cancels. Every window the controller reads both rings to one of ten states per period and takes the demodulated change of their phase difference. An 11-bit integrator moves only when the sum of two such changes leaves a hold zone, so in steady state the code stands still and the output carries no limit cycle. The integrator drives an array of 1.8 V PFET switches onto a 400 pF MIM capacitor.
 
 ```
- vin ─┬───────────────────────────────────────────────────┬─────────────┐
-      │ ring_pair                                         │ pass_driver │ pass_array
- vref ┼─► ref ring ─ phases, prescaler, parity ─┐         │ 37 inverters│ 31 segments of 64 units
- vout ┼─► out ring ─ phases, prescaler, parity ─┤ ldo_ctrl│ on vin      │ + 6 binary bits
- clk ─┼─────────────────────────────────────────┤ (SV in  │             │
-rst_n ┼─────────────────────────────────────────┘ d_cosim)├─► gn0..36 ──┼─► g0..36 ─► vout
-      │                                      code[10:0] ◄─┘                          │
- vss ─┴───────────────────────────────────────────────────── output_cap 400 pF ── load
+ vin ─┬──────────────────────────────────────────────────────────┬─────────────┐
+      │ ring_pair (drawn)          ring_divider ×2               │ pass_driver │ pass_array
+ vref ┼─► swap gates ─► ring a ─► taps ─► ÷8, parity ─┐          │ 37 inverters│ 31 segments of 64 units
+ vout ┼─► swap gates ─► ring b ─► taps ─► ÷8, parity ─┤ ldo_ctrl │ on vin      │ + 6 binary bits
+ clk ─┼────────┬──────────────────────────────────────┤ (SV in   │             │
+rst_n ┼────────┼──────────────────────────────────────┘ d_cosim) ├─► gn0..36 ──┼─► g0..36 ─► vout
+      │        └──── swap, ring reset ◄──────────── code[10:0] ◄─┘                          │
+ vss ─┴──────────────────────────────────────────────────────────── output_cap 400 pF ── load
 ```
 
-The analog blocks are hand-written SPICE subcircuits in `cells/`, the controller is synthesisable SystemVerilog in `rtl/` and runs inside ngspice through d_cosim with Icarus, and the benches in `benches/` are plain ngspice decks. The design is described in `doc/design.rst`, the sizing in `sizing/`, and the review of the plan in `doc/design_review.rst`.
+The analog blocks are hand-written SPICE subcircuits in `cells/`, the controller is synthesisable SystemVerilog in `rtl/` and runs inside ngspice through d_cosim with Icarus, and the benches in `benches/` are plain ngspice decks. The ring pair is drawn by `layout/ring_pair.py` (gdstk), and every loop bench simulates its extraction. The design is described in `doc/design.rst`, the ring pair's sizing in `sizing/ring_pair.rst`, the reviews of the plan in `doc/design_review.rst` and the design failures in `doc/failures.rst`.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/nitquietldo.toml` of this tree, on the schematic netlists with junction areas and estimated wire loads (no block is drawn yet). The tt column is the typical corner, 1.8 V, 27 C; the last column is the worst over tt, ss_cold, ss_hot and ff_cold, at 0.5 and 2 mA where the row has loads.
+Every figure below comes from one `signoff run signoff/nitquietldo.toml` of this tree (2026-12-22), with the ring pair extracted from its layout and the other blocks as schematics with junction areas and estimated wire loads. The tt column is the typical corner, 1.8 V, 27 C; the next is the worst over tt, ss_cold, ss_hot and ff_cold, at 0.5 and 2 mA where the row has loads.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| regulation_tt, \|Vout - Vref\| | at most 30 mV | 11.7 mV (0.5 mA), 4.7 mV (2 mA) | tt only | met |
-| regulation, every corner | at most 30 mV | 11.7 mV | 15.4 mV (ff_cold, 0.5 mA) | met |
-| regulation_mismatch, 8 samples | at most 30 mV | 183 mV (worst sample) | tt only | unmet: ring offset |
-| ripple | at most 5 mV | 0.77 mV | 30.4 mV (ff_cold, 0.5 mA) | unmet at ff_cold |
-| ripple_stretch | at most 2 mV | 0.77 mV | 30.4 mV (ff_cold, 0.5 mA) | stretch, unmet |
-| hold, code changes in 50 windows | 0 | 0 | 9 (ff_cold, 0.5 mA) | unmet at ff_cold and ss_cold |
-| startup | at most 3 us | 0.86 us (0.5 mA), 1.11 us (2 mA) | 1.56 us (ss_hot, 2 mA) | met |
-| droop, 0.5 to 1.3 mA in 1 ns | at most 200 mV | 158 mV | 185 mV (ss_cold) | met |
-| settling to 1 % | at most 1 us | 0.56 us | 1.105 us (ff_cold) | unmet at ff_cold |
+| regulation_tt, \|Vout - Vref\| | at most 30 mV | 12.2 mV (0.5 mA), 13.9 mV (2 mA) | tt only | met |
+| regulation, every corner | at most 30 mV | 13.9 mV | 15.5 mV (ss_cold, 0.5 mA) | met |
+| regulation_mismatch, 8 samples | at most 30 mV | 13.6 mV (worst sample) | tt only | met |
+| ripple | at most 5 mV | 0.40 mV | 3.75 mV (ff_cold, 0.5 mA) | met |
+| ripple_stretch | at most 2 mV | 0.40 mV | 3.75 mV (ff_cold, 0.5 mA) | stretch, unmet |
+| hold, code changes in 50 windows | 0 | 0 | 1 (ss_cold, 2 mA; ff_cold, 0.5 mA) | unmet |
+| startup | at most 3 us | 1.18 us (0.5 mA) | 1.54 us (ss_cold, 0.5 mA) | met |
+| droop, 0.5 to 1.3 mA in 1 ns | at most 200 mV | 174.8 mV | 186.1 mV (ss_cold) | met |
+| settling to 1 % | at most 1 us | 1.14 us | 1.14 us (tt); 0.62 us at ss_hot | unmet |
 | full_code_current, ss_cold | at least 2.4 mA | | 2.65 mA | met |
-| quiescent, tt, 0.5 mA | at most 200 uA | 117 uA | tt only | met (transistors only) |
-| model_droop | at most 20 % | | | model not built |
+| quiescent, tt, 0.5 mA | at most 200 uA | 169.4 uA | tt only | met (transistors only) |
 | logic_reset | 0 unknown outputs | 0 | | met |
-| logic_bench, flow rows | | | | not built |
+| model_droop, logic_bench, flow rows, quiescent_total_ua | | | | not built |
 
-The quantizer's own rows are met at every corner: a count of 8.58 mV at tt and 7.32 to 10.78 mV over the corners (7 to 11 mV), a ring frequency of 334 MHz at tt (274 to 355 MHz), and the prescaler, parity and bias start-up checks. Everything unmet or not built is listed with its reason in `signoff/pending`, which CI prints. The CPU time of a loop run is in `doc/cpu_time.rst`, and the design failures met so far are in `doc/failures.rst`.
+The quantizer's own rows are met at every corner on the extracted pair: a count with swapping on of 8.56 mV at tt and 7.05 to 10.99 mV over the corners (7 to 11 mV), a ring frequency of 274 MHz at tt (204 to 318 MHz), and the prescaler, parity, bias start-up and prescaler recovery checks. The slow load ramp takes steps of at most 45 LSB (row load_ramp_step, met), but Vout spans 71.8 mV during it at ss_cold (row load_ramp_ripple, unmet). `signoff run signoff/ring_pair.toml` signs off the drawn pair alone (zero DRC errors, LVS match, count at tt, ss_hot and ff_cold).
+
+Outside CI, the crossings (ff at 1.6 V and 100 C, ss at 1.95 V, typical devices with low and high passives) meet every row but settling at ss, 1.95 V, 100 C (1.03 us), and the regulation bench at 1.0 and 1.5 mA at ss_cold and ff_cold holds still. Eight mismatch samples at ss_hot and ff_cold keep the error within 18.6 mV, but at ff_cold and 0.5 mA some samples move up to 4 times with up to 21.8 mV of ripple. These records are in `sizing/ring_pair.rst` and `doc/failures.rst`.
+
+Everything unmet or not built is listed with its reason in `signoff/pending`, which CI prints. The CPU time of the runs is in `doc/cpu_time.rst`.
 
 ![Vout and code at tt and 0.5 mA](doc/regulation_tt.png)
 
-The plot is written by `make plot` (regulation bench, tt, 0.5 mA).
+The plot is the regulation bench at tt and 0.5 mA (`make plot`). The layout of the ring pair is in `doc/ring_pair_layout.png` (`make layout-png`).
 
 ## Use
 
-On a machine with the tools below, this runs the regulation bench at tt and 0.5 mA and writes `doc/regulation_tt.png` (Vout and the code):
+This builds the controller and the ring pair's layout and runs the tests:
+
+```
+make all test
+```
+
+This runs the regulation bench at tt and 0.5 mA and writes `doc/regulation_tt.png` (Vout and the code):
 
 ```
 make plot
 ```
 
-This builds the controller and runs the tests:
-
-```
-make test
-```
-
-CI (`.ci/run`) runs `make test` and then `signoff run` on every configuration in `signoff/`. Items that are not met yet are listed in `signoff/pending` with their reasons.
+CI (`.ci/run`) runs `make test` and `make layout`, and then `signoff run` on every configuration in `signoff/`. Longer records are make targets outside CI: `step-sweep`, `step-down`, `loads`, `crossings`, `mismatch-corners`, `ring-mismatch` and `ring-offset`.
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 (with libvvp, for d_cosim), Yosys, the SKY130 PDK under `$PDK_ROOT`, Python 3 with pytest and matplotlib (`requirements.txt`), and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item is on the pending list.
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 (with libvvp, for d_cosim), Magic and Netgen (for the extraction and LVS that signoff runs), the SKY130 PDK under `$PDK_ROOT`, Python 3 with pytest, matplotlib and gdstk (`requirements.txt`), KLayout's Python module for the layout plot, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
