@@ -66,17 +66,6 @@ def rising_edges(time, signal, threshold):
     return edges
 
 
-def crossings(time, signal, threshold):
-    """Times at which signal passes threshold in either direction, interpolated."""
-    edges = []
-    for index in range(1, len(signal)):
-        before, after = signal[index - 1], signal[index]
-        if (before < threshold <= after) or (before > threshold >= after):
-            share = (threshold - before) / (after - before)
-            edges.append(time[index - 1] + share * (time[index] - time[index - 1]))
-    return edges
-
-
 def bracket(time, instant):
     if instant < time[0] or instant > time[-1]:
         raise MeasureError(f"{instant:.4g} s lies outside the run")
@@ -185,15 +174,25 @@ def regulation(table, count):
 
 
 def step_instant(time, current):
-    """Start of the 1 ns load edge, up or down: the first pass through the middle of
-    the step, less half the edge."""
-    first, last = current[0], current[-1]
-    if abs(last - first) < 1e-6:
+    """Start of the 1 ns load edge, up or down: the steepest pass through the middle
+    of the current's range, less half the edge. A step down is preceded by a slow
+    ramp up, whose pass through the middle is far less steep."""
+    low, high = min(current), max(current)
+    if high - low < 1e-6:
         raise MeasureError("the load step never happens")
-    middle = crossings(time, current, 0.5 * (first + last))
-    if not middle:
+    middle = 0.5 * (low + high)
+    steepest, instant = 0.0, None
+    for index in range(1, len(current)):
+        before, after = current[index - 1], current[index]
+        if (before < middle <= after) or (before > middle >= after):
+            slope = abs(after - before) / (time[index] - time[index - 1])
+            if slope > steepest:
+                share = (middle - before) / (after - before)
+                steepest = slope
+                instant = time[index - 1] + share * (time[index] - time[index - 1])
+    if instant is None:
         raise MeasureError("the load step never happens")
-    return middle[0] - 0.5e-9
+    return instant - 0.5e-9
 
 
 def load_step(table, count, still=0):

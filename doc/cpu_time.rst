@@ -34,5 +34,13 @@ The loop netlist holds about 390 transistors (280 in ring_pair, 74 in pass_drive
      - 30 loop runs (24 regulation, 4 load_step, 2 load_ramp), the block benches and two faults
      - 
      - 46 min (226 CPU-minutes user time)
+   * - ``signoff run signoff/nitquietldo.toml``, whole, alone on 8 cores, extracted ring pair, ring_start without dividers
+     - 30 loop runs (24 regulation, 4 load_step, 2 load_ramp), the block benches and two faults
+     - 
+     - 27.7 min (181.5 CPU-minutes user, 1.2 system)
+   * - ``signoff run signoff/ring_pair.toml``, right after it
+     - DRC, LVS, extraction and the ring_pair bench at three corners
+     - 
+     - 107 s (5.0 CPU-minutes)
 
-The second whole run exceeds the aim of about 200 CPU-minutes. Its regulation runs took about 157 CPU-minutes, load_step 27, ring_start 23, load_ramp 11 and ring_pair 8, estimated from each run's wall time scaled to the whole run's CPU time. The extracted pair is slower to simulate than the schematic of first light. ring_start has since been run without the dividers, which are not needed to judge the bias start-up. The CPU time of the whole CI run is printed by ``.ci/run``.
+The second whole run exceeded the aim of about 200 CPU-minutes, with other runs sharing the machine and ring_start still simulating the dividers, which are not needed to judge the bias start-up. Run alone, the two configurations take 187.7 CPU-minutes together, so CI on 2 cores needs about 100 minutes of its 120 with the tests. The time step of a loop run is set by the ring edges rather than by the 100 ps step of ``.tran``. Plain ngspice on a copy of the load_step_down deck at tt, cut to 1 us and run five at a time, took 78 s with about 11,000 time points, and 87 to 89 s with a largest step of 300 ps or 1 ns. The CPU time of each CI run is printed by ``.ci/run``.

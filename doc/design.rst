@@ -1,7 +1,7 @@
 nitquietldo design
 ==================
 
-nitquietldo regulates a 1.2 V rail from a 1.6 to 1.95 V input with an 11-bit array of PFET switches onto a 400 pF MIM capacitor. A pair of matched current-starved ring oscillators measures Vout against Vref. The rings swap their inputs every 20 ns window, so that the pair's own offset alternates in sign and cancels, and a controller in SystemVerilog moves an integrator only when the demodulated error leaves a hold zone. The code therefore stands still in steady state.
+nitquietldo regulates a 1.2 V rail from a 1.6 to 1.95 V input with an 11-bit array of PFET switches onto a 400 pF MIM capacitor. A pair of matched current-starved ring oscillators measures Vout against Vref. The rings swap their inputs every 20 ns window, so that the pair's own offset alternates in sign and cancels, and a controller in SystemVerilog moves an integrator only when the demodulated error leaves a hold zone, so that the code stands still in steady state (the misses are in ``signoff/pending``).
 
 Blocks
 ------

@@ -30,6 +30,12 @@ Operating point of the loop benches
 Load step down from the start of the run
    The first load_step_down deck drew its extra 0.8 mA from time zero, which pulled vout to -0.85 V before start-up and gave a meaningless droop of 1.94 V (``make step-down``, tt). The extra current now ramps in over 200 ns from 1.2 us, once start-up is over.
 
+Slow load ramp at ss_cold (open)
+   The load_ramp bench first started its ramp at 1.6 us, before the start-up at ss_cold had ended, so Vout began 36 mV high and spanned 71.8 mV at ss_cold (the whole signoff run of the tree of 29892af). The ramp now starts at 2 us, after the slowest start-up, and is steeper, 0.1 mA over 2 us, the loop study's 50 uA/us. With that bench Vout spans 35.9 mV at ff_cold but 63.2 mV at ss_cold against 60 mV, with an error of 44.9 mV (``signoff sim signoff/nitquietldo.toml load_ramp`` at each corner). At ss_cold the loop held from 1.83 us with Vout 22.8 mV high and let it slide to 32 mV low before the first near-zone step at 3.15 us, and the far zone took over at 3.45 us, 44.5 mV low. One count is 11 mV at ss_cold, so a holding loop leaves the zone only at \|s\| >= 6, about 33 mV, beyond the 30 mV band, and one near-zone quantum every eight windows adds about 60 mV/us of held Vout against the 100 mV/us that the ramp takes away at 0.5 mA. Three attempts are recorded. The first is the bench above. The second and third were laws tried in a copy of ``sizing/loop_study.py`` over the whole study (four corners, every load, offsets 0, +-41 and +-69 counts, every step instant, the ramp and the disturbances), with a ramp error of 33.7 mV at ss_cold for the present law. A near-zone wait that shortens from 8 to 4 and 2 windows while the quanta keep one direction, or a quantum that grows from 32 to 128 instead, gave 33.7 and 32.5 mV, because on the ramp the error re-enters the hold zone after one or two near windows and the run starts again. Without the hysteresis (exit at \|s\| > 4), with that run kept until 32 windows of hold, the ramp error fell to 29.4 mV but the study gained single late changes in 10 runs and a ripple of 5.6 mV at ff_cold. Only a hold zone of \|s\| <= 3 reached 24.0 mV, and it limit-cycled at ff_cold with 21.7 mV of ripple and left some steps unsettled at the end of the run. The peak error is set by where the loop first leaves the hold zone, so the ramp ripple at ss_cold needs a smaller count there, which the law cannot give. The row stays unmet with its best figure of 63.2 mV.
+
+Load step down at tt (open)
+   After the deck was fixed, ``make step-down`` (tt, 1.3 to 0.5 mA with a 1 ns edge at 2.496 us) failed in its measurement: the step finder took the first pass of the load current through the middle of its first and last values, and the current of the step-down deck starts and ends at zero. It now takes the steepest pass through the middle of the current's range, which is the 1 ns edge and not the 200 ns ramp-in. The same run then read an overshoot of 135.5 mV, settling within 1 % in 1.17 us against 1 us, and 2 code changes in the last 50 windows against none. The proportional part pulled the code to zero, but the integral kept about 300 LSB against about 200 needed, so Vout rose again to 1.276 V at 2.81 us. The near zone then brought the code from 209 to 200 in single steps every eight windows from 3.25 to 3.81 us while Vout sat 20 to 25 mV high, two of them inside the last 50 windows. It is the same structure as the creep and the slow integral above, and stays listed in ``signoff/pending`` as step_still.
+
 Ring start-up measured over too short a span
    ring_start measured ten periods between 250 and 300 ns, and at ss_cold the extracted pair's 204 MHz ring needs 49 ns for them, so the measurement fell out of the run and ngspice divided by zero. It now measures eight periods.
 

@@ -177,6 +177,24 @@ def test_load_step_down_and_stillness(tmp_path):
     assert figures["settle_us"] == pytest.approx(expected, abs=0.001)
 
 
+def test_load_step_down_after_a_slow_ramp_in(tmp_path):
+    # as benches/load_step_down.sp: 0.8 mA ramped in over 200 ns from 0.2 us and
+    # released with a 1 ns edge at 1 us, so the current starts and ends at zero
+    step_at = 1.0e-6
+
+    def current(t):
+        rise = min(1.0, max(0.0, (t - 0.2e-6) / 200e-9))
+        return 0.8e-3 * rise * min(1.0, max(0.0, (step_at + 1e-9 - t) / 1e-9))
+
+    def vout(t):
+        return 1.25 if step_at < t < step_at + 100e-9 else 1.2
+
+    path = step_table(tmp_path / "wave.txt", vout, current)
+    figures = loopmeasure.load_step(loopmeasure.read_table(path), 5)
+    assert figures["overshoot_mv"] == pytest.approx(50.0, abs=0.1)
+    assert figures["settle_us"] == pytest.approx(0.1, abs=0.001)
+
+
 def test_load_step_still_needs_windows_after_the_step(tmp_path):
     path = step_table(tmp_path / "wave.txt", lambda t: 1.2,
                       lambda t: 0.8e-3 if t > 1.5e-6 else 0.0)

@@ -36,7 +36,7 @@ icarus() {
   shift 2
   wanted "$name" || return 0
   local log="$out/$name.log" ok=1
-  if iverilog -g2012 -s "$top" -o "$out/$name.vvp" "$@" >"$log" 2>&1 && vvp -n "$out/$name.vvp" >>"$log" 2>&1; then
+  if iverilog -g2012 -I tests/rtl -s "$top" -o "$out/$name.vvp" "$@" >"$log" 2>&1 && vvp -n "$out/$name.vvp" >>"$log" 2>&1; then
     if ! grep -q '^FAIL' "$log" && grep -q "^PASS $name\$" "$log"; then ok=0; fi
   fi
   grep -E '^(PASS|FAIL|note)' "$log" | sed 's/^/  /'
@@ -54,7 +54,7 @@ if wanted law; then
   log="$out/law.log"
   rm -f "$out/law_vectors.txt"
   ok=1
-  if iverilog -g2012 -s tb_law -o "$out/law.vvp" "${rtl[@]}" tests/rtl/ring_model.sv tests/rtl/tb_law.sv >"$log" 2>&1 \
+  if iverilog -g2012 -I tests/rtl -s tb_law -o "$out/law.vvp" "${rtl[@]}" tests/rtl/ring_model.sv tests/rtl/tb_law.sv >"$log" 2>&1 \
      && vvp -n "$out/law.vvp" >>"$log" 2>&1 \
      && python3 tests/rtl/law_match.py "$out/law_vectors.txt" >>"$log" 2>&1 \
      && ! grep -q '^FAIL' "$log"; then

@@ -1,6 +1,6 @@
 # nitquietldo
 
-nitquietldo is a digital low-dropout regulator for SKY130. It supplies a 1.2 V core rail at 0.5 to 2 mA from a 1.6 to 1.95 V input over -20 to 100 C. A pair of matched current-starved ring oscillators is a multi-level quantizer. The rings swap their inputs every 20 ns window, so that the pair's own offset alternates in sign and cancels. Every window the controller reads both rings to one of ten states per period and takes the demodulated change of their phase difference. An 11-bit integrator moves only when the sum of two such changes leaves a hold zone, so in steady state the code stands still and the output carries no limit cycle. The integrator drives an array of 1.8 V PFET switches onto a 400 pF MIM capacitor.
+nitquietldo is a digital low-dropout regulator for SKY130. It supplies a 1.2 V core rail at 0.5 to 2 mA from a 1.6 to 1.95 V input over -20 to 100 C. A pair of matched current-starved ring oscillators is a multi-level quantizer. The rings swap their inputs every 20 ns window, so that the pair's own offset alternates in sign and cancels. Every window the controller reads both rings to one of ten states per period and takes the demodulated change of their phase difference. An 11-bit integrator moves only when the sum of two such changes leaves a hold zone, so that in steady state the code stands still instead of cycling. The results below say where it does not yet. The integrator drives an array of 1.8 V PFET switches onto a 400 pF MIM capacitor.
 
 ```
  vin ─┬──────────────────────────────────────────────────────────┬─────────────┐
@@ -35,9 +35,9 @@ Every figure below comes from one `signoff run signoff/nitquietldo.toml` of this
 | logic_reset | 0 unknown outputs | 0 | | met |
 | model_droop, logic_bench, flow rows, quiescent_total_ua | | | | not built |
 
-The quantizer's own rows are met at every corner on the extracted pair: a count with swapping on of 8.56 mV at tt and 7.05 to 10.99 mV over the corners (7 to 11 mV), a ring frequency of 274 MHz at tt (204 to 318 MHz), and the prescaler, parity, bias start-up and prescaler recovery checks. The slow load ramp takes steps of at most 45 LSB (row load_ramp_step, met), but Vout spans 71.8 mV during it at ss_cold (row load_ramp_ripple, unmet). `signoff run signoff/ring_pair.toml` signs off the drawn pair alone (zero DRC errors, LVS match, count at tt, ss_hot and ff_cold).
+The quantizer's own rows are met at every corner on the extracted pair: a count with swapping on of 8.56 mV at tt and 7.05 to 10.99 mV over the corners (7 to 11 mV), a ring frequency of 274 MHz at tt (204 to 318 MHz), and the prescaler, parity, bias start-up and prescaler recovery checks. On a slow load ramp from a held state the code takes steps of at most 42 LSB (row load_ramp_step, met), but Vout spans 63.2 mV at ss_cold against 60 mV (row load_ramp_ripple, unmet after three attempts), since one count of 11 mV there puts the edge of the hold zone at about 33 mV. `signoff run signoff/ring_pair.toml` signs off the drawn pair alone (zero DRC errors, LVS match, count at tt, ss_hot and ff_cold).
 
-Outside CI, the crossings (ff at 1.6 V and 100 C, ss at 1.95 V, typical devices with low and high passives) meet every row but settling at ss, 1.95 V, 100 C (1.03 us), and the regulation bench at 1.0 and 1.5 mA at ss_cold and ff_cold holds still. Eight mismatch samples at ss_hot and ff_cold keep the error within 18.6 mV, but at ff_cold and 0.5 mA some samples move up to 4 times with up to 21.8 mV of ripple. These records are in `sizing/ring_pair.rst` and `doc/failures.rst`.
+Outside CI, the crossings (ff at 1.6 V and 100 C, ss at 1.95 V, typical devices with low and high passives) meet every row but settling at ss, 1.95 V, 100 C (1.03 us), and the regulation bench at 1.0 and 1.5 mA at ss_cold and ff_cold holds still. A load step down from 1.3 to 0.5 mA at tt settles in 1.17 us and moves the code twice in its last 50 windows. Eight mismatch samples at ss_hot and ff_cold keep the error within 18.6 mV, but at ff_cold and 0.5 mA one sample moves 4 times with 21.8 mV of ripple. These records are in `doc/records.rst`, with the ring pair's own in `sizing/ring_pair.rst`.
 
 Everything unmet or not built is listed with its reason in `signoff/pending`, which CI prints. The CPU time of the runs is in `doc/cpu_time.rst`.
 
@@ -59,7 +59,7 @@ This runs the regulation bench at tt and 0.5 mA and writes `doc/regulation_tt.pn
 make plot
 ```
 
-CI (`.ci/run`) runs `make test` and `make layout`, and then `signoff run` on every configuration in `signoff/`. Longer records are make targets outside CI: `step-sweep`, `step-down`, `loads`, `crossings`, `mismatch-corners`, `ring-mismatch` and `ring-offset`.
+CI (`.ci/run`) runs `make all test`, and then `signoff run` on every configuration in `signoff/`. Longer records are make targets outside CI: `step-sweep`, `step-down`, `loads`, `crossings`, `mismatch-corners`, `ring-mismatch` and `ring-offset`.
 
 ## Tools
 
