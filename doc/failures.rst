@@ -124,7 +124,7 @@ Proportional term on a quantized rate
    The first swapped law stepped on KP (d[k] - d[k-2]). That rate carries up to 4 counts of quantization, so beside the hold zone every window got a random kick of up to 24 LSB, and its residue of up to 48 LSB stayed in the code when Vout re-entered the zone. Vout then crept towards an equilibrium far from where it stopped and left the zone again 1 to 2 us after a step (loop study), and a transistor run at tt showed 5.5 mV of creep in the last 50 windows. The law is now a position-form PI whose proportional part is given back when Vout re-enters the hold zone.
 
 Single-window fast path
-   A fast path that stepped on the offset-corrected single-window error wound up and rang with droops of 300 to 500 mV in the loop study, and with small gains it gave nothing over a proportional gear. It was removed with the offset estimate, and the droop is held by the proportional part, which grows beyond |s| = 10.
+   A fast path that stepped on the offset-corrected single-window error wound up and rang with droops of 300 to 500 mV in the loop study, and with small gains it gave nothing over a proportional gear. It was removed with the offset estimate, and the droop is held by the proportional part, which grows beyond \|s\| = 10.
 
 Gain spread over the corners
    One LSB moves the error rate by 0.0064 counts per window at ss_cold and 0.025 at ff_cold. With fixed gains no law of about 700 tried met the droop at ss_cold without ringing at ff_cold. Every step is now scaled by the integrator's code cut to two leading bits, which at a given load is the inverse of the unit current, so the droop is 161 to 165 mV at every corner in the loop study.
