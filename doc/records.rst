@@ -110,7 +110,7 @@ Loads between the ends
 Step instant
 ------------
 
-``make step-sweep`` runs the 0.5 to 1.3 mA step at ss_cold at ten instants after the clk edge. The droop spans 175.2 to 183.5 mV with no smooth trend over the instant, and the settling 0.53 to 1.01 us. The load_step row runs each corner at the instant that the loop study finds worst, 5 ns at ss_cold, where ``signoff run signoff/nitquietldo.toml`` reads 186.1 mV.
+``make step-sweep`` runs the 0.5 to 1.3 mA step at ss_cold at ten instants after the clk edge. The droop spans 175.2 to 183.5 mV with no smooth trend over the instant, and the settling 0.53 to 1.01 us, so the step at 14 ns misses the settling row's 1 us. The load_step row runs each corner at the instant that the loop study finds worst, 5 ns at ss_cold, where ``signoff run signoff/nitquietldo.toml`` reads a droop of 186.1 mV and a settling of 1.11 us.
 
 .. list-table::
    :header-rows: 1
@@ -157,25 +157,35 @@ Load step down
 Mismatch at the corners
 -----------------------
 
-The locked regulation_mismatch row draws its 8 samples at tt. ``signoff sim signoff/nitquietldo.toml regulation --corner ff_cold --at iload=0.5m --samples 8`` repeated the worst case of ``make mismatch-corners`` at ff_cold and 0.5 mA. Seven samples hold still, and sample 2 moves 4 times in the last 50 windows with 21.8 mV of ripple. It held code 124 from 0.71 us while Vout was still settling with the 1 us time constant of the load, left the hold zone at 3.45 us 14 mV low and moved four times to code 128. One LSB moves the held Vout by about 10 mV at this corner and load. Sample 4 holds still but carries 8.3 mV of the tail of its last step into the window.
+The locked regulation_mismatch row draws its 8 samples at tt. ``make mismatch-corners`` runs the regulation bench over the same 8 samples at ss_hot and ff_cold. The error stays within 18.6 mV, but 4 of the 32 sample runs move the code in the last 50 windows, and 3 carry more than the 5 mV of the ripple row.
 
 .. list-table::
    :header-rows: 1
 
-   * - Run at ff_cold, 0.5 mA
-     - Error (mV)
-     - Ripple (mV)
-     - Changes
-     - Code
-   * - nominal
-     - 12.9
-     - 3.75
-     - 1
-     - 125
-   * - samples 1 to 8
-     - 1.1 to 14.1
-     - 0.13 to 21.8
-     - 0 to 4
-     - 125 to 128
+   * - Corner and load
+     - Error, nominal / samples (mV)
+     - Ripple, nominal / samples (mV)
+     - Changes, nominal / samples
+     - Samples that move
+   * - ss_hot, 0.5 mA
+     - 2.8 / 4.5 to 18.6
+     - 0.34 / 0.26 to 3.35
+     - 0 / 0 to 1
+     - 1 (sample 4)
+   * - ss_hot, 2 mA
+     - 4.4 / 3.3 to 18.2
+     - 0.01 / 0.01 to 2.55
+     - 0 / 0 to 1
+     - 1 (sample 7)
+   * - ff_cold, 0.5 mA
+     - 12.9 / 1.1 to 14.1
+     - 3.75 / 0.13 to 21.8
+     - 1 / 0 to 4
+     - 1 (sample 2)
+   * - ff_cold, 2 mA
+     - 4.2 / 1.0 to 12.2
+     - 0.01 / 0.01 to 10.8
+     - 0 / 0 to 2
+     - 1 (sample 5)
 
-The whole ``make mismatch-corners``, run on the same design before commit 29892af, kept the error within 18.6 mV at ss_hot and ff_cold at both loads, with 3.3 mV of ripple at ss_hot and one change in one ss_hot sample, and up to 10.8 mV of ripple at ff_cold and 2 mA. The ring pair's own offset and count over mismatch are in ``sizing/ring_pair.rst``.
+The worst run is sample 2 at ff_cold and 0.5 mA. It held code 124 from 0.71 us while Vout was still settling with the 1 us time constant of the load, left the hold zone at 3.45 us 14 mV low and moved four times to code 128. One LSB moves the held Vout by about 10 mV at this corner and load, so each step shows in the ripple. Sample 4 at the same corner and load holds still but carries 8.3 mV of the tail of its last step into the window. The ring pair's own offset and count over mismatch are in ``sizing/ring_pair.rst``.

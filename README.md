@@ -37,7 +37,7 @@ Every figure below comes from one `signoff run signoff/nitquietldo.toml` of this
 
 The quantizer's own rows are met at every corner on the extracted pair: a count with swapping on of 8.56 mV at tt and 7.05 to 10.99 mV over the corners (7 to 11 mV), a ring frequency of 274 MHz at tt (204 to 318 MHz), and the prescaler, parity, bias start-up and prescaler recovery checks. On a slow load ramp from a held state the code takes steps of at most 42 LSB (row load_ramp_step, met), but Vout spans 63.2 mV at ss_cold against 60 mV (row load_ramp_ripple, unmet after three attempts), since one count of 11 mV there puts the edge of the hold zone at about 33 mV. `signoff run signoff/ring_pair.toml` signs off the drawn pair alone (zero DRC errors, LVS match, count at tt, ss_hot and ff_cold).
 
-Outside CI, the crossings (ff at 1.6 V and 100 C, ss at 1.95 V, typical devices with low and high passives) meet every row but settling at ss, 1.95 V, 100 C (1.03 us), and the regulation bench at 1.0 and 1.5 mA at ss_cold and ff_cold holds still. A load step down from 1.3 to 0.5 mA at tt settles in 1.17 us and moves the code twice in its last 50 windows. Eight mismatch samples at ss_hot and ff_cold keep the error within 18.6 mV, but at ff_cold and 0.5 mA one sample moves 4 times with 21.8 mV of ripple. These records are in `doc/records.rst`, with the ring pair's own in `sizing/ring_pair.rst`.
+Outside CI, the crossings (ff at 1.6 V and 100 C, ss at 1.95 V, typical devices with low and high passives) meet every row but settling at ss, 1.95 V, 100 C (1.03 us), and the regulation bench at 1.0 and 1.5 mA at ss_cold and ff_cold holds still. A load step down from 1.3 to 0.5 mA at tt settles in 1.17 us and moves the code twice in its last 50 windows. Eight mismatch samples at ss_hot and ff_cold keep the error within 18.6 mV, but 4 of the 32 sample runs move the code in the last 50 windows, one of them 4 times with 21.8 mV of ripple (ff_cold, 0.5 mA). These records are in `doc/records.rst`, with the ring pair's own in `sizing/ring_pair.rst`.
 
 Everything unmet or not built is listed with its reason in `signoff/pending`, which CI prints. The CPU time of the runs is in `doc/cpu_time.rst`.
 
