@@ -42,5 +42,9 @@ The loop netlist holds about 390 transistors (280 in ring_pair, 74 in pass_drive
      - DRC, LVS, extraction and the ring_pair bench at three corners
      - 
      - 107 s (5.0 CPU-minutes)
+   * - ``.ci/run`` on a fresh clone of commit 9b75525, alone on 8 cores, with an empty HOME
+     - pip, ``make all test`` and both configurations
+     - 
+     - 30.0 min (178.8 CPU-minutes user, 1.2 system)
 
-The second whole run exceeded the aim of about 200 CPU-minutes, with other runs sharing the machine and ring_start still simulating the dividers, which are not needed to judge the bias start-up. Run alone, the two configurations take 187.7 CPU-minutes together, so CI on 2 cores needs about 100 minutes of its 120 with the tests. The time step of a loop run is set by the ring edges rather than by the 100 ps step of ``.tran``. Plain ngspice on a copy of the load_step_down deck at tt, cut to 1 us and run five at a time, took 78 s with about 11,000 time points, and 87 to 89 s with a largest step of 300 ps or 1 ns. The CPU time of each CI run is printed by ``.ci/run``.
+The second whole run exceeded the aim of about 200 CPU-minutes, with other runs sharing the machine and ring_start still simulating the dividers, which are not needed to judge the bias start-up. Run alone, the two configurations took 187.7 CPU-minutes together, and the whole of ``.ci/run`` 180.0, so CI on 2 cores needs about 90 to 100 minutes of its 120. The time step of a loop run is set by the ring edges rather than by the 100 ps step of ``.tran``. Plain ngspice on a copy of the load_step_down deck at tt, cut to 1 us and run five at a time, took 78 s with about 11,000 time points, and 87 to 89 s with a largest step of 300 ps or 1 ns. The CPU time of each CI run is printed by ``.ci/run``.
