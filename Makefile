@@ -5,8 +5,8 @@ OUTSIDE := benches/outside_ci.toml
 PYTHON_EXE ?= python3
 JOBS ?= 2
 
-.PHONY: all rtl layout layout-png test test-python test-rtl signoff sizing plot clean
-.PHONY: step-sweep step-down loads crossings mismatch-corners ring-offset ring-mismatch
+.PHONY: all rtl layout layout-png test test-python test-rtl signoff sizing plot plot-count clean
+.PHONY: step-sweep step-down loads crossings mismatch-corners ring-offset ring-mismatch noise
 
 all: rtl layout
 
@@ -34,9 +34,12 @@ sizing:
 	$(PYTHON) sizing/pass_tables.py
 	$(PYTHON) sizing/loop_study.py --write
 
-plot: rtl
+plot: rtl layout
 	$(SIGNOFF) sim $(CONFIG) regulation --corner tt --at iload=0.5m --samples 0 --out build/sim/plot
-	$(PYTHON) tools/plot_regulation.py build/sim/plot doc/regulation_tt.png
+	$(SIGNOFF) sim $(CONFIG) load_step --corner tt --samples 0 --out build/sim/plot_step
+	$(PYTHON) tools/plot_loop.py startup build/sim/plot doc/regulation_tt.png
+	$(PYTHON) tools/plot_loop.py ripple build/sim/plot doc/ripple_tt.png
+	$(PYTHON) tools/plot_loop.py step build/sim/plot_step doc/load_step_tt.png
 
 # records too long for CI, each in its own folder under build/sim
 step-sweep: rtl layout
@@ -54,6 +57,9 @@ crossings: rtl layout
 mismatch-corners: rtl layout
 	$(SIGNOFF) sim $(CONFIG) regulation --corner ss_hot,ff_cold --samples 8 -j $(JOBS) --out build/sim/mismatch_corners
 
+noise: layout
+	$(SIGNOFF) sim $(OUTSIDE) noise --corner tt,ss_cold,ss_hot,ff_cold --schematic --samples 0 -j $(JOBS) --out build/sim/noise
+
 ring-mismatch: layout
 	$(SIGNOFF) sim $(CONFIG) ring_pair --corner ss_hot,ff_cold --samples 8 -j $(JOBS) --out build/sim/ring_mismatch
 
@@ -62,3 +68,46 @@ ring-offset: layout
 
 clean:
 	rm -rf build
+
+# real-number model of the loop, and its records outside CI
+MODEL_PARAMS ?= $(wildcard build/model/params/*.txt)
+MODEL_RECORDS := model-hold model-steps model-startup model-offset model-time-step
+
+.PHONY: model model-params $(MODEL_RECORDS)
+
+model: build/model/ldo_model.vvp
+
+build/model/ldo_model.vvp: model/sources.f $(shell cat model/sources.f)
+	mkdir -p build/model
+	iverilog -g2012 -s ldo_model -o $@ -c model/sources.f
+
+# one parameter file per corner from the model bench's block simulations
+model-params: rtl layout
+	$(SIGNOFF) sim $(CONFIG) model_blocks --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j $(JOBS) --out build/sim/model_params
+	mkdir -p build/model/params
+	for corner in tt ss_cold ss_hot ff_cold; do \
+	  cp build/sim/model_params/spec/model_blocks/$$corner/model_parameters.txt build/model/params/$$corner.txt || exit 1; \
+	done
+
+$(MODEL_RECORDS): model-%: model
+	@test -n "$(MODEL_PARAMS)" || { echo "no parameter files in build/model/params; run make model-params first"; exit 1; }
+	$(PYTHON) model/records.py $(subst -,_,$*) --params $(MODEL_PARAMS) --jobs $(JOBS)
+
+# the controller's routed layout into build/flow, and the readout sweep on its netlist
+FLOW_RESULTS := build/flow/results/sky130hd/ldo_ctrl/base
+CELL_MODELS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
+.PHONY: flow gate-readout
+
+flow:
+	bash benches/flow.sh
+
+gate-readout:
+	@test -s $(FLOW_RESULTS)/6_final.v || { echo "no routed netlist in $(FLOW_RESULTS); run make flow first"; exit 1; }
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.3 -I tests/rtl -s tb_gate_readout -o build/flow/gate_readout.vvp \
+	  $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v $(FLOW_RESULTS)/6_final.v tests/rtl/ring_model.sv tests/rtl/tb_gate_readout.sv
+	vvp -n build/flow/gate_readout.vvp | tee build/flow/gate_readout.log
+	grep -qx 'PASS gate_readout' build/flow/gate_readout.log
+
+plot-count: model-params
+	$(PYTHON) tools/plot_count.py doc/count_size.png build/model/params/tt.txt build/model/params/ss_cold.txt build/model/params/ss_hot.txt build/model/params/ff_cold.txt

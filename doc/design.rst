@@ -139,6 +139,61 @@ Pass array
 
 The unit is one finger of pfet_01v8, 0.55 um wide and 5.15 um long. It carries 1.28 uA into 1.2 V at ss, 1.6 V, -20 C and 4.00 uA at ff, 1.95 V, -20 C (full_code bench). Each segment or bit is one device with as many fingers as it has units, so that its mismatch draw scales with its area. The gate lines g0 to g5 are the binary bits and g6 to g36 the thermometer segments, and a low gate turns a switch on. The decoder gives gn = 1 for an on switch, and the driver inverts it.
 
+Real-number model
+-----------------
+
+The loop model in ``model/`` is SystemVerilog with real variables, run in Icarus. Each ring is a phase accumulator whose frequency follows a table of the ring at the corner with the bias time constant, the taps, prescaler and parity are derived from the phase, the controller is the RTL itself, the array current is the code times the unit current at Vout, and the output capacitor integrates the array current less the load. ``model/README.rst`` gives its equations and parameter file.
+
+The model bench (``benches/model.sh``) makes the parameters at the corner from block simulations through signoff's header and netlist: the extracted ring pair on a staircase of Vout with swap held low and then high, the bias time constant from the count with swapping on against off, the array through its drivers in a DC sweep of Vout and a turn-on step, and the output capacitor's charge over a ramp. It then runs the model's load step at ten instants from 0 to 18 ns after the clk edge and at the transistor bench's instant, and the transistor load step at that instant, cut 0.4 us after the step. It prints droop_model_mv, droop_tran_mv, droop_error_pct (row model_droop) and the model's spread over the instants. The bench model_blocks makes the parameters and runs the model alone, so that the planted fault output_cap_half_plates, which halves every MIM plate, is caught by the short row model_blocks_droop.
+
+Logic testbench
+---------------
+
+``benches/logic_bench.sh`` runs the controller's self-checking testbenches in Icarus and prints the number of failing cases. Each case prints PASS or FAIL with its reason.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Testbench
+     - Checks
+   * - latency
+     - ``tests/rtl/tb_latency.sv``
+     - a phase change before clk edge k moves the gate lines and code at edge k+1, at several offsets inside the window
+   * - readout
+     - ``tests/rtl/tb_readout.sv``
+     - the decoded count against the ring model's truth with the sample instant swept in steps of about 10 ps, with a late and an early prescaler and the period counters' clock-to-Q
+   * - reset
+     - ``tests/rtl/tb_reset.sv``
+     - reset release swept over a whole prescaler period, rings released on the first clk edge, every later count within one state
+   * - disturb
+     - ``tests/rtl/tb_disturb.sv``
+     - a missing clk edge, a 16-window pause (also where it aliases modulo 1280) and reset in operation, with no error and with a steady error, every step no larger than the error calls for
+   * - sign
+     - ``tests/rtl/tb_sign.sv``
+     - swap and demodulation in both states with a raw offset of 41 counts, Vout low raising and Vout high lowering the integrator after windows of either swap state
+   * - hold
+     - ``tests/rtl/tb_hold.sv``
+     - 40 draws of ring rate, raw offset up to 69 counts, tap and prescaler delays and release instant, each with an error inside one count either side, and no code change in 200 windows
+   * - clock_gate
+     - ``tests/rtl/tb_clock_gate.sv``
+     - the gated clock pulses only in windows that step, every pulse is a whole clk pulse, and the code never moves without one
+   * - law
+     - ``tests/rtl/tb_law.sv``
+     - the code after every edge against the loop study's copy of the law, over a soft start, the zone's edges, every demodulated change up to the clip at 127 both ways, changes either side of the fold at 640 (\|d\| up to M/2), saturation at 0 and 2047, missing edges and random windows, and the gate lines against the code
+   * - model_hold
+     - ``tests/rtl/run.sh``
+     - the closed loop on the real-number model with a frozen parameter file (``tests/cases/logic_loop.txt``), at 0.5 and 2 mA with three draws of ring start phase each, and no code change in the last 50 windows
+
+The plan's offset estimate and single-window fast path are not in the design (``doc/failures.rst``), so the bench has no case for them.
+
+Controller layout
+-----------------
+
+``benches/flow.sh`` takes the controller through the kit's stock OpenROAD flow on sky130_fd_sc_hd (``flow/config.mk``, ``flow/constraint.sdc``). The flow repairs at the slow corner (ss, 1.60 V, -40 C) and the fast corner (ff, 1.95 V, -40 C), because the cells run from vin, and the constraints derate every delay by 5 %. clk has a 20 ns period, and the prescaled ring clocks are constrained at an eighth of the top ring frequency from the ring_pair bench (682 MHz, ring at vin, ff_cold) plus 5 %. The clock gate is the kit's sky130_fd_sc_hd__dlclkp (``flow/clock_gate.sv``). The bench prints the worst setup and hold slack of the routed design, the detailed router's violations, and logic_ua, the power at tt and 1.8 V over 1.8 V with the activity of a gate-level Icarus run of the routed netlist in a steady hold (``tests/rtl/tb_gate_hold.sv``). The controller has no reset synchroniser, so the constraints assume that rst_n is released 4 ns after a clk edge, and the system must release it so. ``make gate-readout`` repeats the readout sweep of ``tests/rtl/tb_readout.sv`` on the routed netlist with the kit's cell models and a clock-to-Q of 0.3 ns (``tests/rtl/tb_gate_readout.sv``).
+
+The routed controller misses setup by 30.6 ns at the slow corner and draws 1.35 mA at tt, against 20 ns and the 200 uA goal for transistors and logic together (``doc/failures.rst``).
+
 Simulation settings
 -------------------
 

@@ -189,3 +189,26 @@ The locked regulation_mismatch row draws its 8 samples at tt. ``make mismatch-co
      - 1 (sample 5)
 
 The worst run is sample 2 at ff_cold and 0.5 mA. It held code 124 from 0.71 us while Vout was still settling with the 1 us time constant of the load, left the hold zone at 3.45 us 14 mV low and moved four times to code 128. One LSB moves the held Vout by about 10 mV at this corner and load, so each step shows in the ripple. Sample 4 at the same corner and load holds still but carries 8.3 mV of the tail of its last step into the window. The ring pair's own offset and count over mismatch are in ``sizing/ring_pair.rst``.
+
+Loop model
+----------
+
+The records below run the real-number model (``model/README.rst``) on the parameter files that ``make model-params`` writes from the model bench's block simulations at tt, ss_cold, ss_hot and ff_cold. Each target writes its table to ``build/model/records``. Where a line names fewer corners, the others were not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - Result
+   * - ``make model-hold``, 10,000 windows after 4 us at 0.5, 1.0, 1.5 and 2 mA
+     - no code change at tt, ss_cold and ss_hot at any load, error at most 10.4 mV at tt, 16.7 mV at ss_cold and 22.9 mV at ss_hot, ripple at most 1.08 mV. At ff_cold the loads of 0.5, 1.0 and 2 mA hold still, but at 1.5 mA the code limit-cycles in 256 LSB steps until 14.8 us (487 changes, 382 mV of ripple), where the transistor loop at ff_cold settles by 1.6 us
+   * - ``make model-steps``, the 0.5 to 1.3 mA step at 20 instants from 0 to 19 ns after the clk edge
+     - droop 172.6 to 181.9 mV at tt, 173.2 to 186.9 mV at ss_cold, 156.3 to 173.4 mV at ss_hot and 175.0 to 184.7 mV at ff_cold, settling 0.47 to 1.07 us at tt and ss_cold
+   * - ``make model-time-step``, the step again with half the time step from 100 ns before it
+     - the same droop to 0.01 % at every corner
+   * - ``make model-startup``, 20 seeds of ring start phase and raw offset at each load, the offset drawn with the corner's sigma
+     - start-up at most 1.98 us and error at most 23.2 mV at tt, ss_cold, ss_hot and at ff_cold and 0.5 mA. At ff_cold and 2 mA four of the 20 seeds never regulate (offsets of -16.6, -20.4, -25.3 and +17.8 counts, error up to 537 mV), and one seed at tt and 0.5 mA and one at ss_cold and 2 mA move in the last 50 windows
+   * - ``make model-offset``, raw offsets up to 5 sigma of either sign at 0.5 and 2 mA and on the load step
+     - error at most 32.4 mV at tt, 34.7 mV at ss_cold and 26.4 mV at ss_hot. At ff_cold and 2 mA the offsets of -14.1, -28.2 and -70.5 counts never regulate (error up to 580 mV), and the droop grows to 366 mV at -42.3 counts
+
+At ff_cold the model is less damped than the transistor loop. In the transistor regulation run at 1.5 mA (``make loads``) the code swings between 132 and 611 and settles by 1.6 us, while the model's swing grows. The model leaves out the array's gate-drain coupling onto Vout, estimated at about 20 pF, and its ten ring states are equally long, where the longest state of a transistor ring is about twice its shortest. Its raw offset is a relative frequency error of ring b at every Vout. A failure of the model at ff_cold therefore need not be one of the circuit, and the transistor mismatch samples at ff_cold (above) regulate within 14.1 mV. The ff_cold failures are listed in ``signoff/pending`` (model_ff_cold) until the model's damping there agrees with the transistors or a transistor run with a forced offset shows the same.

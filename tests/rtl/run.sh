@@ -2,7 +2,7 @@
 # usage: bash tests/rtl/run.sh [test ...], every test when none is named
 set -u
 
-out=build/rtl/tests
+out=${RTL_TESTS_OUT:-build/rtl/tests}
 mkdir -p "$out"
 passed=0
 failed=0
@@ -48,6 +48,8 @@ icarus readout tb_readout "${timed[@]}" tests/rtl/ring_model.sv tests/rtl/tb_rea
 icarus reset tb_reset "${timed[@]}" tests/rtl/ring_model.sv tests/rtl/tb_reset.sv
 icarus disturb tb_disturb "${rtl[@]}" tests/rtl/ring_model.sv tests/rtl/tb_disturb.sv
 icarus sign tb_sign "${rtl[@]}" tests/rtl/ring_model.sv tests/rtl/tb_sign.sv
+icarus hold tb_hold "${rtl[@]}" tests/rtl/ring_model.sv tests/rtl/tb_hold.sv
+icarus clock_gate tb_clock_gate "${rtl[@]}" tests/rtl/ring_model.sv tests/rtl/tb_clock_gate.sv
 
 # the law against the loop study's copy, edge by edge
 if wanted law; then
@@ -55,13 +57,39 @@ if wanted law; then
   rm -f "$out/law_vectors.txt"
   ok=1
   if iverilog -g2012 -I tests/rtl -s tb_law -o "$out/law.vvp" "${rtl[@]}" tests/rtl/ring_model.sv tests/rtl/tb_law.sv >"$log" 2>&1 \
-     && vvp -n "$out/law.vvp" >>"$log" 2>&1 \
+     && vvp -n "$out/law.vvp" "+vectors=$out/law_vectors.txt" >>"$log" 2>&1 \
      && python3 tests/rtl/law_match.py "$out/law_vectors.txt" >>"$log" 2>&1 \
      && ! grep -q '^FAIL' "$log"; then
     ok=0
   fi
   grep -E '^(PASS|FAIL|note)' "$log" | sed 's/^/  /'
   verdict law $ok "$log"
+fi
+
+# closed loop around the real-number model, from ring start phases drawn by seed
+if wanted model_hold; then
+  log="$out/model_hold.log"
+  ok=0
+  : >"$log"
+  for load in 0.5e-3 2e-3; do
+    for seed in 1 2 3; do
+      run="$out/model_hold_${load}_$seed"
+      if python3 model/run_model.py --params tests/cases/logic_loop.txt --iload "$load" --step 0 --step-at 0 \
+           --stop 4.2e-6 --seed "$seed" --out "$run" >"$run.txt" 2>&1; then
+        changes=$(sed -n 's/^code_changes = \([0-9][0-9]*\)$/\1/p' "$run.txt")
+      else
+        changes=""
+      fi
+      if [ "$changes" = "0" ]; then
+        echo "note model_hold: $load A, seed $seed, still for the last 50 windows" >>"$log"
+      else
+        echo "FAIL model_hold: $load A, seed $seed, ${changes:-no} code changes in the last 50 windows ($run.txt)" >>"$log"
+        ok=1
+      fi
+    done
+  done
+  grep -E '^(PASS|FAIL|note)' "$log" | sed 's/^/  /'
+  verdict model_hold $ok "$log"
 fi
 
 # reset bench must report every output known

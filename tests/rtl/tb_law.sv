@@ -5,6 +5,7 @@ module tb_law;
   `include "loop_harness.svh"
 
   int          log_file;
+  string       vectors;
   int          seed = 11;
   int          failures = 0;
 
@@ -42,7 +43,8 @@ module tb_law;
                           '{620, -600}, '{640, -620}, '{320, 300}, '{320, -300}};
 
   initial begin
-    log_file = $fopen("build/rtl/tests/law_vectors.txt", "w");
+    if (!$value$plusargs("vectors=%s", vectors)) vectors = "build/rtl/tests/law_vectors.txt";
+    log_file = $fopen(vectors, "w");
     ring_a.jump_gap = 0.008;
     ring_b.jump_gap = 0.008;
     ring_a.prescaler_delay = 0.002;
@@ -72,6 +74,12 @@ module tb_law;
     // the largest changes either side of the fold at 640
     for (int index = 0; index < 8; index++)
       repeat (3) window(extremes[index][0], extremes[index][1], 0);
+
+    // every demodulated change up to the clip at 127 and one beyond, in a slow
+    // ramp each way, so that no window reads as one of another length
+    for (int change = 0; change <= 128; change++) window(60, -change, 41);
+    for (int change = 128; change >= -128; change--) window(60, -change, 41);
+    for (int change = -128; change <= 0; change++) window(60, -change, 41);
 
     // saturation at both ends
     repeat (60) window(40, -30, 0);
