@@ -55,7 +55,7 @@ Controller timing at the slow corner (open)
    The routed controller misses setup by 30.6 ns at ss, 1.60 V, -40 C with the 5 % derate (``make flow``, and the flow bench of ``signoff run``). The worst path runs from the sampling rank through the readout, the demodulated change, the two-window sum, the code-scaled step and the integrator to gate line 28, 51.7 ns against the 20 ns window. At synthesis the sampling rank to d takes 15 ns, d[k-1] to the gate lines 36.6 ns and the integrator to the gate lines 32.5 ns, so no single register cut fits the window. Three attempts are recorded. The stock flow with its adder mapping gave -58.7 ns at synthesis, and without it -32.4 ns, which the flow now uses. A restructure that kept the readout's wraps and states apart, demodulated by swapping operands and worked out the hold and near-zone outcomes ahead brought the synthesis path from 52.4 to 49.3 ns only, and was not kept, because its equivalence run was not finished. Meeting the window needs d[k] registered for one more window, so that the gate lines move at edge k+2, and a law rebuilt from terms worked out a window ahead from the integrator and code. The loop study must then be rerun with the extra window, which costs droop (about 40 mV at ss_cold in the plan's first review).
 
 Controller current (open)
-   The flow's power report at tt and 1.8 V, with the activity of a gate-level run of the routed netlist in a steady hold, gives 1348.5 uA against the 100 uA of the logic's stretch row, and 1518 uA with the transistors against the 200 uA goal. The controller has 5,084 cells (35,900 um2), because the law is written in 32-bit integers, and 67 % of the current is combinational. The readout and law recompute every window even while the code holds, since the ring counts move. The earlier estimate of 134 uA counted the 103 flops clocked every window and nothing else. The law needs narrow arithmetic and an early exit while holding before the goal can be met.
+   The flow's power report at tt and 1.8 V, with the activity of a gate-level run of the routed netlist in a steady hold, gives 1348.5 uA against the 100 uA of the logic's stretch row, and 1518 uA with the transistors against the 200 uA goal. The controller has 5,084 cells (35,900 um2), its law is written with 32-bit integers in one combinational block, and 67 % of the current is combinational. The readout and law recompute every window even while the code holds, since the ring counts move. The earlier estimate of 134 uA counted the 103 flops clocked every window and nothing else. The law needs narrow arithmetic and an early exit while holding before the goal can be met.
 
 Flow run time (open)
    The flow bench takes about 23 minutes on 2 cores, 16 of them in detailed routing, against the 5 minutes that were aimed at. A sparser core (25 % utilization) routed more slowly. The time follows the controller's size, and the gate-level readout sweep on the routed netlist (7 CPU-minutes) was moved out of the bench into ``make gate-readout``.

@@ -13,11 +13,11 @@ rst_n ┼────────┼──────────────�
  vss ─┴──────────────────────────────────────────────────────────── output_cap 400 pF ── load
 ```
 
-The analog blocks are hand-written SPICE subcircuits in `cells/`, the controller is synthesisable SystemVerilog in `rtl/` and runs inside ngspice through d_cosim with Icarus, and the benches in `benches/` are plain ngspice decks. The ring pair is drawn by `layout/ring_pair.py` (gdstk), and every loop bench simulates its extraction. The design is described in `doc/design.rst`, the ring pair's sizing in `sizing/ring_pair.rst`, the reviews of the plan in `doc/design_review.rst` and the design failures in `doc/failures.rst`.
+The analog blocks are hand-written SPICE subcircuits in `cells/`, the controller is synthesisable SystemVerilog in `rtl/` and runs inside ngspice through d_cosim with Icarus, and the benches in `benches/` are plain ngspice decks. The ring pair is drawn by `layout/ring_pair.py` (gdstk), and every loop bench simulates its extraction. `model/` holds a real-number SystemVerilog model of the loop around the controller's own RTL, whose parameters the model bench makes from block simulations at each corner, and `flow/` the controller's constraints for the kit's stock OpenROAD flow. The reference manual is `doc/datasheet.rst`. The design is described in `doc/design.rst`, the ring pair's sizing in `sizing/ring_pair.rst`, the reviews of the plan in `doc/design_review.rst`, the design failures in `doc/failures.rst` and the records outside CI in `doc/records.rst`.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/nitquietldo.toml` of this tree (2026-12-22), with the ring pair extracted from its layout and the other blocks as schematics with junction areas and estimated wire loads. The tt column is the typical corner, 1.8 V, 27 C; the next is the worst over tt, ss_cold, ss_hot and ff_cold, at 0.5 and 2 mA where the row has loads.
+The loop's figures below come from one `signoff run signoff/nitquietldo.toml` of commit 9b75525 (2026-12-22), whose circuits and controller are unchanged since, and the rows from model_droop down from `signoff sim` runs of this tree's model, logic_bench and flow benches, with the ring pair extracted from its layout and the other blocks as schematics with junction areas and estimated wire loads. The tt column is the typical corner, 1.8 V, 27 C; the next is the worst over tt, ss_cold, ss_hot and ff_cold, at 0.5 and 2 mA where the row has loads.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
@@ -33,7 +33,13 @@ Every figure below comes from one `signoff run signoff/nitquietldo.toml` of this
 | full_code_current, ss_cold | at least 2.4 mA | | 2.65 mA | met |
 | quiescent, tt, 0.5 mA | at most 200 uA | 169.4 uA | tt only | met (transistors only) |
 | logic_reset | 0 unknown outputs | 0 | | met |
-| model_droop, logic_bench, flow rows, quiescent_total_ua | | | | not built |
+| model_droop, \|model - transistor\| droop | at most 20 % | 1.5 % | 3.3 % (ss_cold) | met |
+| logic_bench, failing cases | 0 | 0 | | met |
+| setup_slack, slow and fast corners | at least 0 ns | -30.6 ns | | unmet |
+| hold_slack | at least 0 ns | 0.16 ns | | met |
+| route_violations | 0 | 0 | | met |
+| logic_current, tt, steady hold | at most 100 uA | 1349 uA | | stretch, unmet |
+| quiescent_total_ua, transistors and logic | at most 200 uA | 1518 uA | | goal, unmet |
 
 The quantizer's own rows are met at every corner on the extracted pair: a count with swapping on of 8.56 mV at tt and 7.05 to 10.99 mV over the corners (7 to 11 mV), a ring frequency of 274 MHz at tt (204 to 318 MHz), and the prescaler, parity, bias start-up and prescaler recovery checks. On a slow load ramp from a held state the code takes steps of at most 42 LSB (row load_ramp_step, met), but Vout spans 63.2 mV at ss_cold against 60 mV (row load_ramp_ripple, unmet after three attempts), since one count of 11 mV there puts the edge of the hold zone at about 33 mV. `signoff run signoff/ring_pair.toml` signs off the drawn pair alone (zero DRC errors, LVS match, count at tt, ss_hot and ff_cold).
 
@@ -41,9 +47,11 @@ Outside CI, the crossings (ff at 1.6 V and 100 C, ss at 1.95 V, typical devices 
 
 Everything unmet or not built is listed with its reason in `signoff/pending`, which CI prints. The CPU time of the runs is in `doc/cpu_time.rst`.
 
+The real-number model agrees with the transistor droop within 3.3 % at every corner. The controller routes on sky130_fd_sc_hd with no violation and meets hold, but misses setup by about 30 ns at the slow corner and draws about 1.35 mA at tt, because its law of 5,084 cells sits in one window and recomputes every window (`doc/failures.rst`). In the model, ff_cold limit-cycles at 1.5 mA in a 10,000-window hold and with raw offsets of 1 to 2 sigma at 2 mA, where the transistor loop settles; this is open until the model's damping there agrees with the circuit.
+
 ![Vout and code at tt and 0.5 mA](doc/regulation_tt.png)
 
-The plot is the regulation bench at tt and 0.5 mA (`make plot`). The layout of the ring pair is in `doc/ring_pair_layout.png` (`make layout-png`).
+The plot is the regulation bench at tt and 0.5 mA (`make plot`, which also writes the steady ripple and the load step). The count size against Vout is in `doc/count_size.png` (`make plot-count`), and the layout of the ring pair in `doc/ring_pair_layout.png` (`make layout-png`).
 
 ## Use
 
@@ -59,8 +67,8 @@ This runs the regulation bench at tt and 0.5 mA and writes `doc/regulation_tt.pn
 make plot
 ```
 
-CI (`.ci/run`) runs `make all test`, and then `signoff run` on every configuration in `signoff/`. Longer records are make targets outside CI: `step-sweep`, `step-down`, `loads`, `crossings`, `mismatch-corners`, `ring-mismatch` and `ring-offset`.
+CI (`.ci/run`) runs `make all test`, and then `signoff run` on every configuration in `signoff/`. Longer records are make targets outside CI: `step-sweep`, `step-down`, `loads`, `crossings`, `mismatch-corners`, `ring-mismatch`, `ring-offset` and `noise` on transistors; `model-params` and then `model-hold`, `model-steps`, `model-startup`, `model-offset` and `model-time-step` on the model; `flow` and then `gate-readout` for the controller's layout.
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 (with libvvp, for d_cosim), Magic and Netgen (for the extraction and LVS that signoff runs), the SKY130 PDK under `$PDK_ROOT`, Python 3 with pytest, matplotlib and gdstk (`requirements.txt`), KLayout's Python module for the layout plot, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 (with libvvp, for d_cosim), Magic and Netgen (for the extraction and LVS that signoff runs), OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys, the SKY130 PDK under `$PDK_ROOT`, Python 3 with pytest, matplotlib and gdstk (`requirements.txt`), KLayout's Python module for the layout plot, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
