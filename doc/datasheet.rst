@@ -47,7 +47,7 @@ Operating conditions
    * - temperature
      - -20 to 100 C
    * - load current
-     - 0.5 to 2 mA, resistive or current source
+     - 0.5 to 2 mA, resistive
    * - reference vref
      - 1.2 V, source impedance of 1 kohm or less
    * - clk
@@ -57,12 +57,16 @@ Operating conditions
    * - external capacitance on vout
      - none needed
 
+A current-source load is not supported. With one, the loop oscillates instead of regulating at ff and 1.95 V, and the code keeps moving at tt.
+
 The corners of sign-off are tt (1.8 V, 27 C, typical passives), ss_cold (1.6 V, -20 C, high R and C), ss_hot (1.6 V, 100 C, high R and C) and ff_cold (1.95 V, -20 C, low R and C).
 
 Results
 -------
 
 ``tools/datasheet_table.py`` writes the table of every row at the four corners from the values of one whole ``signoff run signoff/nitquietldo.toml`` into ``doc/results.rst``. No whole run of this tree has finished yet, so that table is not written. The loop's figures of the last whole run, on the same circuits and controller, are in the README. The loop rows come from the whole loop with the ring pair extracted from its layout and the other blocks as schematics, model_droop from the model and the same loop, and the logic rows from Icarus and the OpenROAD flow. ``signoff/pending`` lists every row that is missed, with its reason.
+
+Every loop figure runs the controller's RTL in d_cosim with no gate delay. The routed controller misses setup at the slow corner, at the typical corner (tt, 1.80 V, 25 C) and at ss, 1.60 V, 100 C (Logic below), so the loop figures do not hold for the routed controller at tt, ss_cold or ss_hot.
 
 The rows of the loop that are missed are hold (one code change in the last 50 windows at ss_cold and 2 mA and at ff_cold and 0.5 mA), settling (1.11 to 1.14 us against 1 us) and load_ramp_ripple at ss_cold. ``doc/failures.rst`` records the attempts at each.
 
@@ -122,7 +126,7 @@ Logic
      - ``make test``
    * - setup_slack, slow and fast corners, 5 % derate
      - >= 0 ns
-     - -30.62 ns
+     - -30.62 ns at the slow corner (ss, 1.60 V, -40 C), also missed at tt, 1.80 V, 25 C and at ss, 1.60 V, 100 C
      - ``signoff sim ... flow``
    * - hold_slack
      - >= 0 ns
@@ -136,8 +140,8 @@ Logic
      - <= 100 uA (stretch)
      - 1348.5 uA
      - ``signoff sim ... flow``
-   * - quiescent_total_ua, transistors and logic
-     - <= 200 uA (goal)
+   * - quiescent_total_ua, the specification's quiescent current (transistors and logic, tt, 0.5 mA)
+     - <= 200 uA
      - 1517.9 uA
      - quiescent row and flow
 

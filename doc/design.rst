@@ -192,7 +192,7 @@ Controller layout
 
 ``benches/flow.sh`` takes the controller through the kit's stock OpenROAD flow on sky130_fd_sc_hd (``flow/config.mk``, ``flow/constraint.sdc``). The flow repairs at the slow corner (ss, 1.60 V, -40 C) and the fast corner (ff, 1.95 V, -40 C), because the cells run from vin, and the constraints derate every delay by 5 %. clk has a 20 ns period, and the prescaled ring clocks are constrained at an eighth of the top ring frequency from the ring_pair bench (682 MHz, ring at vin, ff_cold) plus 5 %. The clock gate is the kit's sky130_fd_sc_hd__dlclkp (``flow/clock_gate.sv``). The bench prints the worst setup and hold slack of the routed design, the detailed router's violations, and logic_ua, the power at tt and 1.8 V over 1.8 V with the activity of a gate-level Icarus run of the routed netlist in a steady hold (``tests/rtl/tb_gate_hold.sv``). The controller has no reset synchroniser, so the constraints assume that rst_n is released 4 ns after a clk edge, and the system must release it so. ``make gate-readout`` repeats the readout sweep of ``tests/rtl/tb_readout.sv`` on the routed netlist with the kit's cell models and a clock-to-Q of 0.3 ns (``tests/rtl/tb_gate_readout.sv``).
 
-The routed controller misses setup by 30.6 ns at the slow corner and draws 1.35 mA at tt, against 20 ns and the 200 uA goal for transistors and logic together (``doc/failures.rst``).
+The routed controller misses setup by 30.6 ns at the slow corner, and it also misses setup at the typical corner (tt, 1.80 V, 25 C) and at ss, 1.60 V, 100 C, which the flow does not time. It draws 1.35 mA at tt, against the 200 uA of the specification's quiescent row for transistors and logic together (``doc/failures.rst``). The loop benches run the RTL with no gate delay, so their figures do not hold for the routed controller at tt, ss_cold or ss_hot.
 
 Simulation settings
 -------------------

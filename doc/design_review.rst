@@ -191,3 +191,21 @@ The law and the ring bias as built differ from the plan in five ways: no offset 
      - erodes
      - The count is measured with swapping on and held to 7 to 11 mV at every corner; the gain band is a sizing aid only.
      - ring_count row; ring_pair bench at the crossings and over mismatch
+
+Findings after sign-off
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 23
+     - A 2 mA current-source load at ff_cold never settles, because only the array's output conductance then damps the plant.
+     - blocks
+     - None. The load is specified as resistive.
+     - every loop bench uses a resistive load

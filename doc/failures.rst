@@ -79,7 +79,7 @@ Count size over the corners
    The first cut spanned 5.96 mV at ff_cold to 12.18 mV at ss_hot, against 7 to 11 mV, because the resistor corner and vin moved K with the devices, and at ss and 1.6 V the weak ring switches rather than the starvers set the edges. Stronger switches, short taps and a V-to-I device in strong inversion bring the span to 7.32 to 10.78 mV at the four corners and the crossings.
 
 Supply current of the rings (open)
-   The pair with its two dividers draws 168 uA in the ring_pair bench at tt (112 to 213 uA over the corners), against the plan's 105 uA for all of the regulator's transistors. The ring frequency row asks for 200 MHz at ss_cold, which sets the common current of the bias, and the dividers' flops and phase buffers take about a third of it. The quiescent row at tt (200 uA) is met, but the goal that adds the logic's current is not (see ``doc/design_review.rst``, finding 15).
+   The pair with its two dividers draws 168 uA in the ring_pair bench at tt (112 to 213 uA over the corners), against the plan's 105 uA for all of the regulator's transistors. The ring frequency row asks for 200 MHz at ss_cold, which sets the common current of the bias, and the dividers' flops and phase buffers take about a third of it. The quiescent row at tt (200 uA) is unmet with the controller, whose cells run from vin, and 169.4 uA of it is in the transistors (see ``doc/design_review.rst``, finding 15).
 
 Bias time constant at ss_hot
    The bn node of the first cut's bias settled in 2.23 ns at ss_hot against 2 ns (63 % of a 40 mV step, plain ngspice). Short nfet diodes and starvers and lvt pfet diodes bring it to 1.03 to 1.60 ns on the extracted pair (ring_pair bench, tau_ns).

@@ -1,6 +1,6 @@
 # nitquietldo
 
-nitquietldo is a digital low-dropout regulator for SKY130. It supplies a 1.2 V core rail at 0.5 to 2 mA from a 1.6 to 1.95 V input over -20 to 100 C. A pair of matched current-starved ring oscillators is a multi-level quantizer. The rings swap their inputs every 20 ns window, so that the pair's own offset alternates in sign and cancels. Every window the controller reads both rings to one of ten states per period and takes the demodulated change of their phase difference. An 11-bit integrator moves only when the sum of two such changes leaves a hold zone, so that in steady state the code stands still instead of cycling. The results below say where it does not yet. The integrator drives an array of 1.8 V PFET switches onto a 400 pF MIM capacitor.
+nitquietldo is a digital low-dropout regulator for SKY130. It supplies a 1.2 V core rail at 0.5 to 2 mA into a resistive load from a 1.6 to 1.95 V input over -20 to 100 C. A current-source load is not supported. With one, the loop oscillates instead of regulating at ff and 1.95 V, and the code keeps moving at tt. A pair of matched current-starved ring oscillators is a multi-level quantizer. The rings swap their inputs every 20 ns window, so that the pair's own offset alternates in sign and cancels. Every window the controller reads both rings to one of ten states per period and takes the demodulated change of their phase difference. An 11-bit integrator moves only when the sum of two such changes leaves a hold zone, so that in steady state the code stands still instead of cycling. The results below say where it does not yet. The integrator drives an array of 1.8 V PFET switches onto a 400 pF MIM capacitor.
 
 ```
  vin ─┬──────────────────────────────────────────────────────────┬─────────────┐
@@ -17,7 +17,7 @@ The analog blocks are hand-written SPICE subcircuits in `cells/`, the controller
 
 ## Results
 
-The loop's figures below come from one `signoff run signoff/nitquietldo.toml` of commit 9b75525 (2026-12-22), whose circuits and controller are unchanged since, and the rows from model_droop down from `signoff sim` runs of this tree's model, logic_bench and flow benches, with the ring pair extracted from its layout and the other blocks as schematics with junction areas and estimated wire loads. The tt column is the typical corner, 1.8 V, 27 C; the next is the worst over tt, ss_cold, ss_hot and ff_cold, at 0.5 and 2 mA where the row has loads.
+The loop's figures below come from one `signoff run signoff/nitquietldo.toml` of commit 9b75525 (2026-12-22), whose circuits and controller are unchanged since, and the rows from model_droop down from `signoff sim` runs of this tree's model, logic_bench and flow benches, with the ring pair extracted from its layout and the other blocks as schematics with junction areas and estimated wire loads. Every loop figure runs the controller's RTL in d_cosim with no gate delay, so none of them holds for the routed controller at tt, ss_cold or ss_hot, where it misses setup. The tt column is the typical corner, 1.8 V, 27 C; the next is the worst over tt, ss_cold, ss_hot and ff_cold, at 0.5 and 2 mA where the row has loads.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
@@ -31,15 +31,15 @@ The loop's figures below come from one `signoff run signoff/nitquietldo.toml` of
 | droop, 0.5 to 1.3 mA in 1 ns | at most 200 mV | 174.8 mV | 186.1 mV (ss_cold) | met |
 | settling to 1 % | at most 1 us | 1.14 us | 1.14 us (tt); 0.62 us at ss_hot | unmet |
 | full_code_current, ss_cold | at least 2.4 mA | | 2.65 mA | met |
-| quiescent, tt, 0.5 mA | at most 200 uA | 169.4 uA | tt only | met (transistors only) |
+| quiescent, tt, 0.5 mA | at most 200 uA | 1518 uA, 169.4 uA of it in the transistors | tt only | unmet with the controller |
 | logic_reset | 0 unknown outputs | 0 | | met |
 | model_droop, \|model - transistor\| droop | at most 20 % | 1.5 % | 3.3 % (ss_cold) | met |
 | logic_bench, failing cases | 0 | 0 | | met |
-| setup_slack, slow and fast corners | at least 0 ns | -30.6 ns | | unmet |
+| setup_slack, slow and fast corners | at least 0 ns | | -30.6 ns (slow) | unmet, also at tt and ss, 1.60 V, 100 C |
 | hold_slack | at least 0 ns | 0.16 ns | | met |
 | route_violations | 0 | 0 | | met |
 | logic_current, tt, steady hold | at most 100 uA | 1349 uA | | stretch, unmet |
-| quiescent_total_ua, transistors and logic | at most 200 uA | 1518 uA | | goal, unmet |
+| quiescent_total_ua, the quiescent row with the controller | at most 200 uA | 1518 uA | | unmet |
 
 The quantizer's own rows are met at every corner on the extracted pair: a count with swapping on of 8.56 mV at tt and 7.05 to 10.99 mV over the corners (7 to 11 mV), a ring frequency of 274 MHz at tt (204 to 318 MHz), and the prescaler, parity, bias start-up and prescaler recovery checks. On a slow load ramp from a held state the code takes steps of at most 42 LSB (row load_ramp_step, met), but Vout spans 63.2 mV at ss_cold against 60 mV (row load_ramp_ripple, unmet after three attempts), since one count of 11 mV there puts the edge of the hold zone at about 33 mV. `signoff run signoff/ring_pair.toml` signs off the drawn pair alone (zero DRC errors, LVS match, count at tt, ss_hot and ff_cold).
 
@@ -47,7 +47,7 @@ Outside CI, the crossings (ff at 1.6 V and 100 C, ss at 1.95 V, typical devices 
 
 Everything unmet or not built is listed with its reason in `signoff/pending`, which CI prints. The CPU time of the runs is in `doc/cpu_time.rst`.
 
-The real-number model agrees with the transistor droop within 3.3 % at every corner. The controller routes on sky130_fd_sc_hd with no violation and meets hold, but misses setup by about 30 ns at the slow corner and draws about 1.35 mA at tt, because its law of 5,084 cells sits in one window and recomputes every window (`doc/failures.rst`). In the model, ff_cold limit-cycles at 1.5 mA in a 10,000-window hold and with raw offsets of 1 to 2 sigma at 2 mA, where the transistor loop settles; this is open until the model's damping there agrees with the circuit.
+The real-number model agrees with the transistor droop within 3.3 % at every corner. The controller routes on sky130_fd_sc_hd with no violation and meets hold, but its law of 5,084 cells sits in one window and recomputes every window (`doc/failures.rst`). It misses setup by about 30 ns at the slow corner, and also misses it at the typical corner (tt, 1.80 V, 25 C) and at ss, 1.60 V, 100 C, and it draws about 1.35 mA at tt. In the model, ff_cold limit-cycles at 1.5 mA in a 10,000-window hold and with raw offsets of 1 to 2 sigma at 2 mA, where the transistor loop settles; this is open until the model's damping there agrees with the circuit.
 
 ![Vout and code at tt and 0.5 mA](doc/regulation_tt.png)
 
