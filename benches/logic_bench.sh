@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 set -u
 
-cases=(latency readout reset disturb sign hold clock_gate law model_hold)
+cases=(latency readout reset disturb sign hold zone clock_gate law model_hold)
 out="${SIGNOFF_DIR:-build/rtl/logic_bench}"
 mkdir -p "$out"
 

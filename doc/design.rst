@@ -175,6 +175,9 @@ Logic testbench
    * - hold
      - ``tests/rtl/tb_hold.sv``
      - 40 draws of ring rate, raw offset up to 69 counts, tap and prescaler delays and release instant, each with an error inside one count either side, and no code change in 200 windows
+   * - zone
+     - ``tests/rtl/tb_zone.sv``
+     - 8 draws of ring rate, raw offset, tap and prescaler delays and release instant, each with a steady error of 1.5 counts either way, and at least one code change in 200 windows (fails, see ``signoff/pending``)
    * - clock_gate
      - ``tests/rtl/tb_clock_gate.sv``
      - the gated clock pulses only in windows that step, every pulse is a whole clk pulse, and the code never moves without one
