@@ -68,7 +68,7 @@ Results
 
 Every loop figure runs the controller's RTL in d_cosim with no gate delay. The routed controller misses setup at the slow corner, at the typical corner (tt, 1.80 V, 25 C) and at ss, 1.60 V, 100 C (Logic below), so the loop figures do not hold for the routed controller at tt, ss_cold or ss_hot.
 
-The rows of the loop that are missed are hold (one code change in the last 50 windows at ss_cold and 2 mA and at ff_cold and 0.5 mA), settling (1.11 to 1.14 us against 1 us) and load_ramp_ripple at ss_cold. ``doc/failures.rst`` records the attempts at each.
+The rows of the loop that are missed are hold (one code change in the last 50 windows at ss_cold and 2 mA and at ff_cold and 0.5 mA), settling (1.11 to 1.14 us against 1 us) and load_ramp_ripple at ss_cold. The hold zone reaches about two counts either side of Vref, against the specification's one count, so the logic bench's case zone fails. ``doc/failures.rst`` records the attempts at each.
 
 Model
 -----
@@ -118,7 +118,7 @@ Logic
      - Run
    * - logic_bench, failing cases
      - 0
-     - 0
+     - 1 (zone: an error of 1.5 counts holds the code in 7 of 8 draws)
      - ``signoff sim ... logic_bench``
    * - logic_reset, unknown outputs
      - 0

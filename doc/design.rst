@@ -174,10 +174,10 @@ Logic testbench
      - swap and demodulation in both states with a raw offset of 41 counts, Vout low raising and Vout high lowering the integrator after windows of either swap state
    * - hold
      - ``tests/rtl/tb_hold.sv``
-     - 40 draws of ring rate, raw offset up to 69 counts, tap and prescaler delays and release instant, each with an error inside one count either side, and no code change in 200 windows
+     - 40 draws of ring rate, raw offset up to 69 counts split between the rings, tap and prescaler delays and release instant, each with an error inside one count either side, and no code change in 200 windows
    * - zone
      - ``tests/rtl/tb_zone.sv``
-     - 8 draws of ring rate, raw offset, tap and prescaler delays and release instant, each with a steady error of 1.5 counts either way, and at least one code change in 200 windows (fails, see ``signoff/pending``)
+     - 8 draws of ring rate, raw offset up to 69 counts split between the rings, tap and prescaler delays and release instant, each with a steady error of 1.5 counts either way, and at least one code change in 200 windows (fails, see ``signoff/pending``)
    * - clock_gate
      - ``tests/rtl/tb_clock_gate.sv``
      - the gated clock pulses only in windows that step, every pulse is a whole clk pulse, and the code never moves without one

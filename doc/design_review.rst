@@ -209,3 +209,8 @@ Findings after sign-off
      - blocks
      - None. The load is specified as resistive.
      - every loop bench uses a resistive load
+   * - 24
+     - An error of 1.5 counts holds in 7 of 8 draws, as \|s\| <= 4 spans about two counts.
+     - erodes
+     - None kept. Pairs while holding moved every draw but lengthened settling at ff_cold.
+     - ``tests/rtl/tb_zone.sv``, a listed miss

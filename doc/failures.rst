@@ -150,5 +150,11 @@ Soft start that never ends
 Near-zone quantum of three counts
    At ff_cold and 0.5 mA the regulation bench held still from 2.45 us, but its last near-zone step of 3 LSB moved Vout by about 25 mV with the 0.96 us time constant of the load, so 6.7 mV of that tail fell into the last 50 windows and the ripple row failed. The near-zone quantum of 96 u / 16 LSB is about 28 mV of held Vout at any load, because u follows the load. It is now 32, about one count.
 
+Hold zone of two counts (open)
+   With swapping every window s spans three quantized samples, so it carries up to four counts of quantization against 2e, and no sum of window-edge samples resolves the error better. The hold zone \|s\| <= 4, left only at \|s\| > 5, holds steady errors of up to about two counts. The logic testbench's case zone (``tests/rtl/tb_zone.sv``) holds an error of 1.5 counts for 200 windows, and the code stays still in 7 of its 8 draws. Three attempts are recorded, each swapping the rings in pairs of windows and holding on the four-window sum F = d[k] + d[k-1] + d[k-2] + d[k-3], which covers two windows of each swap state and carries 4e against the same quantization. Swapping in pairs throughout limit-cycled at ff_cold from 1.2 to 2 mA with 0.34 to 1.16 V of ripple in a copy of ``sizing/loop_study.py``. A swap costs the ring that changes input about 2 tau of signal, so pairs make one count at ff_cold smaller, 6.67 against 7.05 mV, and the far law at ff_cold has no margin for that gain. Swapping in pairs only while the code held, with the far law as it is, passed the loop study, but its first flow run drew 1673.7 uA of logic and missed setup by 33.7 ns (``signoff sim ... flow``), which raised the quiescent goal's figure by a fifth. The third attempt wrote the law's arithmetic in its own widths and kept each path's operands at zero unless the path could be taken: the flow gave 1429.4 uA and -30.5 ns. A review of that plan found that the first F after entering pairs spans three windows of one state and carries twice the offset, which a check that the four windows hold two of each state cured. Held on \|F\| <= 6, the code moved in all 8 draws of the case zone and in none of 40 draws within one count, and on transistors (``signoff sim signoff/nitquietldo.toml BENCH --corner CORNER --samples 0``) the hold row was met at every corner at 0.5 and 2 mA and the load ramp at ss_cold spanned 58.4 mV. But the load step at ff_cold settled in 1.27 us against 1.11 us for the present law, with 191.4 mV of droop against 180.1 mV. The loop had held 6.6 mV lower before the step, and the far law, the same in both, rang for longer from there. The ripple at tt and 0.5 mA also rose from 0.40 to 2.17 mV, the tail of a near-zone step at 2.2 us through the load's time constant of 0.96 us. Settling is a listed miss, and a tenth's worsening of it leaves the attempt out, so the zone of two counts stands.
+
+Ring model that stops
+   The logic testbench's ring model put the whole raw offset on ring a, and with a slow ring and an offset of -69 states a window the lift of -12 states drove its rate below zero. The delay then became so long that ring a stopped for good, and the case saw half of each error it applied (the first draw of ``tests/rtl/tb_zone.sv`` and one draw of ``tests/rtl/tb_hold.sv``). The model now fails a test whose ring rate reaches zero, the offset is split between the rings, and the lift is -6 states a window.
+
 Controller timing (open)
    A synthesis-only netlist of the controller (the flow's Yosys, no placement) timed with OpenSTA has a longest path of 31 ns at tt and about 65 ns at the slow corner, against the 20 ns window. The readout alone, from the sampling flops to the ring count, takes about 14 ns at the slow corner. Applying the code half a window sooner, which cut the loop study's droop by about 17 mV, is out of reach for the same reason. The datapath must be restructured (a mixed-radix readout whose digit differences are merged without carry chains) before the flow can close.

@@ -29,10 +29,15 @@ module ring_model #(
     return (value <= 5) ? 5'((1 << value) - 1) : 5'(5'b11111 << (value - 5));
   endfunction
 
-  // extra states a window while this ring sees vout, and the offset on top
+  // extra states a window while this ring sees vout, and the offset on top. a
+  // rate at or below zero would stop the ring for good, so it fails the test.
   function automatic realtime period();
     real rate = 1.0 / state_time + offset_states / 20.0;
     if (swap == SIDE) rate += error_states / 20.0;
+    if (rate <= 0.0) begin
+      $display("FAIL ring model: ring %0d stopped, %0.3f states a window", SIDE, rate * 20.0);
+      return 1.0e6;
+    end
     return 1.0 / rate;
   endfunction
 

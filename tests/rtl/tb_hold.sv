@@ -27,8 +27,8 @@ module tb_hold;
     seed = seed + 32'(number) * 32'd7919;
     ring_a.state_time      = uniform(0.30, 0.46);
     ring_b.state_time      = ring_a.state_time * uniform(0.97, 1.03);
-    ring_a.offset_states   = uniform(-69.0, 69.0);
-    ring_b.offset_states   = 0.0;
+    ring_a.offset_states   = uniform(-34.5, 34.5);
+    ring_b.offset_states   = -ring_a.offset_states;
     ring_a.phase_delay     = uniform(0.0, 0.3);
     ring_b.phase_delay     = uniform(0.0, 0.3);
     ring_a.prescaler_delay = uniform(0.05, 0.4);
@@ -43,8 +43,8 @@ module tb_hold;
     rst_n = 1'b1;
 
     // vout low lifts the code clear of zero, then the error falls inside the zone
-    ring_a.error_states = -12.0;
-    ring_b.error_states = -12.0;
+    ring_a.error_states = -6.0;
+    ring_b.error_states = -6.0;
     repeat (40) @(posedge clk);
     ring_a.error_states = error;
     ring_b.error_states = error;
@@ -60,12 +60,12 @@ module tb_hold;
 
     if (code == 0 || changes != 0) begin
       $display("FAIL hold draw %0d: error %0.3f counts, offset %0.1f, %0.3f ns a state, code %0d, %0d changes in %0d windows",
-               number, error, ring_a.offset_states, ring_a.state_time, code, changes, WINDOWS);
+               number, error, ring_a.offset_states - ring_b.offset_states, ring_a.state_time, code, changes, WINDOWS);
       failures++;
     end else draws_held++;
     if (number < 3)
       $display("note hold draw %0d: error %0.3f counts, offset %0.1f, %0.3f ns a state, code %0d",
-               number, error, ring_a.offset_states, ring_a.state_time, code);
+               number, error, ring_a.offset_states - ring_b.offset_states, ring_a.state_time, code);
   endtask
 
   initial begin

@@ -26,8 +26,8 @@ module tb_zone;
     seed = seed + 32'(number) * 32'd7919;
     ring_a.state_time      = uniform(0.30, 0.46);
     ring_b.state_time      = ring_a.state_time * uniform(0.97, 1.03);
-    ring_a.offset_states   = uniform(-69.0, 69.0);
-    ring_b.offset_states   = 0.0;
+    ring_a.offset_states   = uniform(-34.5, 34.5);
+    ring_b.offset_states   = -ring_a.offset_states;
     ring_a.phase_delay     = uniform(0.0, 0.3);
     ring_b.phase_delay     = uniform(0.0, 0.3);
     ring_a.prescaler_delay = uniform(0.05, 0.4);
@@ -42,8 +42,8 @@ module tb_zone;
     rst_n = 1'b1;
 
     // vout low lifts the code clear of zero, and the loop then holds at Vref
-    ring_a.error_states = -12.0;
-    ring_b.error_states = -12.0;
+    ring_a.error_states = -6.0;
+    ring_b.error_states = -6.0;
     repeat (40) @(posedge clk);
     ring_a.error_states = 0.0;
     ring_b.error_states = 0.0;
@@ -61,11 +61,11 @@ module tb_zone;
 
     if (changes == 0) begin
       $display("FAIL zone draw %0d: error %0.1f counts, offset %0.1f, %0.3f ns a state, code %0d still for %0d windows",
-               number, error, ring_a.offset_states, ring_a.state_time, code, WINDOWS);
+               number, error, ring_a.offset_states - ring_b.offset_states, ring_a.state_time, code, WINDOWS);
       failures++;
     end else
       $display("note zone draw %0d: error %0.1f counts, offset %0.1f, %0.3f ns a state, %0d changes",
-               number, error, ring_a.offset_states, ring_a.state_time, changes);
+               number, error, ring_a.offset_states - ring_b.offset_states, ring_a.state_time, changes);
   endtask
 
   initial begin

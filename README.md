@@ -34,7 +34,7 @@ The loop's figures below come from one `signoff run signoff/nitquietldo.toml` of
 | quiescent, tt, 0.5 mA | at most 200 uA | 1518 uA, 169.4 uA of it in the transistors | tt only | unmet with the controller |
 | logic_reset | 0 unknown outputs | 0 | | met |
 | model_droop, \|model - transistor\| droop | at most 20 % | 1.5 % | 3.3 % (ss_cold) | met |
-| logic_bench, failing cases | 0 | 0 | | met |
+| logic_bench, failing cases | 0 | 1 (zone: an error of 1.5 counts holds in 7 of 8 draws) | | unmet |
 | setup_slack, slow and fast corners | at least 0 ns | | -30.6 ns (slow) | unmet, also at tt and ss, 1.60 V, 100 C |
 | hold_slack | at least 0 ns | 0.16 ns | | met |
 | route_violations | 0 | 0 | | met |
