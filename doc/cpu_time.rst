@@ -46,7 +46,11 @@ The loop netlist holds about 390 transistors (280 in ring_pair, 74 in pass_drive
      - pip, ``make all test`` and both configurations
      - 
      - 30.0 min (178.8 CPU-minutes user, 1.2 system)
+   * - ``.ci/run`` on a fresh clone of commit 30dc292, alone on 8 cores, with an empty HOME
+     - pip, ``make all test`` and both configurations, with the model, model_blocks, logic_bench and flow benches
+     - 
+     - 52.6 min (247.8 CPU-minutes user, 1.9 system)
 
 The second whole run exceeded the aim of about 200 CPU-minutes, with other runs sharing the machine and ring_start still simulating the dividers, which are not needed to judge the bias start-up. Run alone, the two configurations took 187.7 CPU-minutes together, and the whole of ``.ci/run`` 180.0, so CI on 2 cores needs about 90 to 100 minutes of its 120. The time step of a loop run is set by the ring edges rather than by the 100 ps step of ``.tran``. Plain ngspice on a copy of the load_step_down deck at tt, cut to 1 us and run five at a time, took 78 s with about 11,000 time points, and 87 to 89 s with a largest step of 300 ps or 1 ns. The CPU time of each CI run is printed by ``.ci/run``.
 
-With the model, model_blocks, logic_bench and flow benches the whole run grows by about 60 CPU-minutes: the model bench takes 5.5 to 6.6 CPU-minutes a corner (``signoff sim ... model``), of which the transistor load step is 3.2 to 5.1, the flow bench about 23 minutes on 2 cores, 16 of them in detailed routing, and the logic bench 2.3 minutes. The whole of CI then needs about 250 CPU-minutes, above the aim of about 200 (ci_cpu_time in ``signoff/pending``). A ``.ci/run`` of commit 3ae287c on a fresh clone had reached the flow's detailed routing 44 minutes after it started on 8 cores, and its end is not recorded here.
+With the model, model_blocks, logic_bench and flow benches the whole run grows by about 60 CPU-minutes: the model bench takes 5.5 to 6.6 CPU-minutes a corner (``signoff sim ... model``), of which the transistor load step is 3.2 to 5.1, the flow bench about 23 minutes on 2 cores, 16 of them in detailed routing, and the logic bench 2.3 minutes. The whole of CI then needs about 250 CPU-minutes, above the aim of about 200 (ci_cpu_time in ``signoff/pending``). The ``.ci/run`` of commit 30dc292 in the table took 247.8 CPU-minutes, about 124 minutes on 2 cores.

@@ -64,11 +64,13 @@ The corners of sign-off are tt (1.8 V, 27 C, typical passives), ss_cold (1.6 V, 
 Results
 -------
 
-``tools/datasheet_table.py`` writes the table of every row at the four corners from the values of one whole ``signoff run signoff/nitquietldo.toml`` into ``doc/results.rst``. No whole run of this tree has finished yet, so that table is not written. The loop's figures of the last whole run, on the same circuits and controller, are in the README. The loop rows come from the whole loop with the ring pair extracted from its layout and the other blocks as schematics, model_droop from the model and the same loop, and the logic rows from Icarus and the OpenROAD flow. ``signoff/pending`` lists every row that is missed, with its reason.
+``tools/datasheet_table.py`` writes the table of every row at the four corners from the values of one whole ``signoff run signoff/nitquietldo.toml`` into ``doc/results.rst``, included below. The table comes from the whole run in ``.ci/run`` of commit 30dc292 (2026-12-23). The loop rows come from the whole loop with the ring pair extracted from its layout and the other blocks as schematics, model_droop from the model and the same loop, and the logic rows from Icarus and the OpenROAD flow. ``signoff/pending`` lists every row that is missed, with its reason.
 
 Every loop figure runs the controller's RTL in d_cosim with no gate delay. The routed controller misses setup at the slow corner, at the typical corner (tt, 1.80 V, 25 C) and at ss, 1.60 V, 100 C (Logic below), so the loop figures do not hold for the routed controller at tt, ss_cold or ss_hot.
 
 The rows of the loop that are missed are hold (one code change in the last 50 windows at ss_cold and 2 mA and at ff_cold and 0.5 mA), settling (1.11 to 1.14 us against 1 us) and load_ramp_ripple at ss_cold. The hold zone reaches about two counts either side of Vref, against the specification's one count, so the logic bench's case zone fails. ``doc/failures.rst`` records the attempts at each.
+
+.. include:: results.rst
 
 Model
 -----

@@ -17,7 +17,7 @@ The analog blocks are hand-written SPICE subcircuits in `cells/`, the controller
 
 ## Results
 
-The loop's figures below come from one `signoff run signoff/nitquietldo.toml` of commit 9b75525 (2026-12-22), whose circuits and controller are unchanged since, and the rows from model_droop down from `signoff sim` runs of this tree's model, logic_bench and flow benches, with the ring pair extracted from its layout and the other blocks as schematics with junction areas and estimated wire loads. Every loop figure runs the controller's RTL in d_cosim with no gate delay, so none of them holds for the routed controller at tt, ss_cold or ss_hot, where it misses setup. The tt column is the typical corner, 1.8 V, 27 C; the next is the worst over tt, ss_cold, ss_hot and ff_cold, at 0.5 and 2 mA where the row has loads.
+The figures below come from the whole `signoff run signoff/nitquietldo.toml` in `.ci/run` of commit 30dc292 (2026-12-23), with the ring pair extracted from its layout and the other blocks as schematics with junction areas and estimated wire loads. Every loop figure runs the controller's RTL in d_cosim with no gate delay, so none of them holds for the routed controller at tt, ss_cold or ss_hot, where it misses setup. The tt column is the typical corner, 1.8 V, 27 C; the next is the worst over tt, ss_cold, ss_hot and ff_cold, at 0.5 and 2 mA where the row has loads.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
